@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from . import edges, wrdata
-from .function import MeasureError, logic_level
+from .function import GAIN_LIMIT, MeasureError, logic_level
 from .post import main, progress, run_folder
 
 COLUMNS = ("voutp", "voutn", "vrefp", "vrefn", "ph", "psa")
@@ -13,6 +13,12 @@ RAMP_END = 1e-6
 HELD_LIMIT = 0.002
 COMMON_LIMIT = 0.005
 MINIMUM_TAIL = 5
+
+# The start-up testbench applies 0.3 V differential. The stage must end holding it, and with its
+# output common mode at the references' mean, within the accuracy of the static hold and the CMFB.
+APPLIED = 0.3
+HELD_TARGET = GAIN_LIMIT
+COMMON_TARGET = 0.010
 
 
 def _at_holds(data):
@@ -31,17 +37,25 @@ def _at_holds(data):
 def cycles(data):
     """1-based count of the first held sample after the ramp from which all later ones have settled.
 
-    Held value and common mode are each judged against their own last value. The common mode's
-    distance from the reference is a static error of the CMFB, reported apart by offset().
+    The last held value must match the applied input and the last common mode the references' mean.
+    Each hold is then judged against those last values, so the count measures settling alone.
     """
     held, common, reference = _at_holds(data)
+
+    # Final state against the applied input and the references' mean
+    held_error = held[-1] - APPLIED
+    common_error = common[-1] - reference[-1]
+    progress(f"startup: {len(held)} holds after the ramp, last held {held[-1] * 1e3:+.2f} mV, "
+             f"common mode {common_error * 1e3:+.2f} mV from reference")
+    if abs(held_error) > HELD_TARGET:
+        raise MeasureError(f"held output ends at {held[-1]:+.4f} V, {held_error * 1e3:+.1f} mV from the applied {APPLIED:g} V")
+    if abs(common_error) > COMMON_TARGET:
+        raise MeasureError(f"output common mode ends {common_error * 1e3:+.1f} mV from the references' mean")
 
     # Settled flags, then the first index of the settled tail
     settled = (np.abs(held - held[-1]) <= HELD_LIMIT) & (np.abs(common - common[-1]) <= COMMON_LIMIT)
     unsettled = np.nonzero(~settled)[0]
     first = int(unsettled[-1]) + 1 if len(unsettled) else 0
-    progress(f"startup: {len(held)} holds after the ramp, last held {held[-1] * 1e3:+.2f} mV, "
-             f"common mode {(common[-1] - reference[-1]) * 1e3:+.2f} mV from reference")
     if len(held) - first < MINIMUM_TAIL:
         raise MeasureError(f"held output not settled: fewer than {MINIMUM_TAIL} settled holds at the end of the record")
     return first + 1

@@ -41,16 +41,16 @@ def test_count(tmp_path, held_settles, common_settles, expected):
 
 
 def test_never_settles(tmp_path):
-    print("common mode still drifting 6 mV a period at the end")
+    print("common mode still moving 6 mV a period when the record ends on the reference")
     data = startup_record(tmp_path, 3, 1)
-    drift = 0.06e6 * data["time"]
+    drift = 0.06e6 * (data["time"] - data["time"][-1])
     data["voutp"] = data["voutp"] + drift
     data["voutn"] = data["voutn"] + drift
     with pytest.raises(startup.MeasureError, match="not settled"):
         startup.cycles(data)
 
 
-@pytest.mark.parametrize("shift", [0.03, -0.011])
+@pytest.mark.parametrize("shift", [0.009, -0.0095])
 def test_static_common_offset(tmp_path, shift):
     print(f"common mode settled {shift * 1e3:+g} mV from the reference")
     data = startup_record(tmp_path, 3, 1)
@@ -58,6 +58,43 @@ def test_static_common_offset(tmp_path, shift):
     data["voutn"] = data["voutn"] + shift
     assert startup.cycles(data) == 3
     assert startup.offset(data) == pytest.approx(shift * 1e3, abs=0.01)
+
+
+@pytest.mark.parametrize("shift", [0.03, -0.011])
+def test_common_mode_away_from_reference(tmp_path, shift):
+    print(f"common mode settled {shift * 1e3:+g} mV from the reference: no count, offset still read")
+    data = startup_record(tmp_path, 3, 1)
+    data["voutp"] = data["voutp"] + shift
+    data["voutn"] = data["voutn"] + shift
+    with pytest.raises(startup.MeasureError, match="common mode ends"):
+        startup.cycles(data)
+    assert startup.offset(data) == pytest.approx(shift * 1e3, abs=0.01)
+
+
+@pytest.mark.parametrize("final, accepted", [(0.309, True), (0.291, True), (0.312, False), (0.288, False), (-0.3, False)])
+def test_held_against_applied_input(tmp_path, final, accepted):
+    print(f"held output settles at {final:+.3f} V with 0.3 V applied")
+    data = startup_record(tmp_path, 3, 1, final=final)
+    if accepted:
+        assert startup.cycles(data) == 3
+    else:
+        with pytest.raises(startup.MeasureError, match="held output ends"):
+            startup.cycles(data)
+
+
+@pytest.mark.parametrize("voutp, voutn, message", [
+    (1.8, 0.0, "held output ends"),
+    (1.8, 1.8, "held output ends"),
+    (0.0, 0.0, "held output ends"),
+    (1.85, 1.55, "common mode ends"),
+])
+def test_railed_stage(tmp_path, voutp, voutn, message):
+    print(f"outputs stuck at {voutp} V and {voutn} V from the first hold")
+    data = startup_record(tmp_path, 1, 1)
+    data["voutp"] = np.full_like(data["time"], voutp)
+    data["voutn"] = np.full_like(data["time"], voutn)
+    with pytest.raises(startup.MeasureError, match=message):
+        startup.cycles(data)
 
 
 def test_held_within_two_millivolts(tmp_path):
@@ -83,3 +120,23 @@ def test_startup_post(tmp_path):
     print(result.stderr)
     assert result.returncode == 0
     assert result.stdout == "startup_cycles = 1\ncm_offset_mv = 0.0000\n"
+
+
+@pytest.mark.parametrize("damage", ["garbled", "railed"])
+def test_startup_post_fails(tmp_path, damage):
+    print(f"python3 -m nectar.startup on a {damage} record prints no figure")
+    record = StageRecord(30)
+    record.phases()
+    for period in range(31):
+        record.output(period, 1.8 if damage == "railed" else 0.3, 0.6)
+    path = record.write(tmp_path / "startup.dat", COLUMNS)
+    if damage == "garbled":
+        lines = path.read_text().splitlines()
+        lines[len(lines) // 2] = lines[len(lines) // 2].replace("e", "x", 1)
+        path.write_text("\n".join(lines) + "\n")
+    result = subprocess.run([sys.executable, "-m", "nectar.startup"], capture_output=True, text=True,
+                            env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
+    print(result.stderr)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert ("garbled" if damage == "garbled" else "held output ends") in result.stderr

@@ -49,16 +49,16 @@ C {devices/lab_pin.sym} 1980 100 0 0 {name=l18 lab=vbo}
 C {devices/lab_pin.sym} 2020 130 0 1 {name=l19 lab=vbo}
 C {devices/lab_pin.sym} 2020 100 0 1 {name=l20 lab=vdda}
 T {output PMOS replica, 1:10} 2060 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 100 0 0 {name=Mb3 W=1 L=1 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2400 100 0 0 {name=Mb3 W=16 L=2 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 70 0 1 {name=l21 lab=vcmref}
-C {devices/lab_pin.sym} 2380 100 0 0 {name=l22 lab=vbm}
+C {devices/lab_pin.sym} 2380 100 0 0 {name=l22 lab=vcn}
 C {devices/lab_pin.sym} 2420 130 0 1 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 2420 100 0 1 {name=l24 lab=vss}
-T {20 uA sink} 2460 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 100 0 0 {name=Mcr W=4 L=1 nf=1 mult=1
+T {20 uA sink, saturated down to vcmref 0.25 V} 2460 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 100 0 0 {name=Mcr W=4.3 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 2820 70 0 1 {name=l25 lab=vdda}
 C {devices/lab_pin.sym} 2780 100 0 0 {name=l26 lab=vcmref}
 C {devices/lab_pin.sym} 2820 130 0 1 {name=l27 lab=vcmref}
 C {devices/lab_pin.sym} 2820 100 0 1 {name=l28 lab=vdda}
-T {CMFB level, copy of reference} 2860 140 0 0 0.2 0.2 {}
+T {CMFB level, at the current density of Mc in the opamp} 2860 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 100 0 0 {name=Mb4 W=4 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -90,6 +90,24 @@ C {devices/lab_pin.sym} 4000 70 0 1 {name=l37 lab=snd}
 C {devices/lab_pin.sym} 4000 130 0 1 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 3980 100 0 0 {name=l39 lab=vss}
 T {lifts vbnc 0.2 V for load headroom} 4060 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 100 0 0 {name=Mb5 W=4 L=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4420 70 0 1 {name=l40 lab=vdda}
+C {devices/lab_pin.sym} 4380 100 0 0 {name=l41 lab=ibias}
+C {devices/lab_pin.sym} 4420 130 0 1 {name=l42 lab=vcn}
+C {devices/lab_pin.sym} 4420 100 0 1 {name=l43 lab=vdda}
+T {20 uA} 4460 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 100 0 0 {name=Mncr W=16 L=2 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 4820 70 0 1 {name=l44 lab=vcn}
+C {devices/lab_pin.sym} 4780 100 0 0 {name=l45 lab=vcn}
+C {devices/lab_pin.sym} 4820 130 0 1 {name=l46 lab=vss}
+C {devices/lab_pin.sym} 4820 100 0 1 {name=l47 lab=vss}
+T {CMFB level mirror diode, low Vdsat} 4860 140 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 0 100 0 0 {name=p1 lab=ibias}
 C {devices/opin.sym} 0 150 0 0 {name=p2 lab=vbnc}
 C {devices/opin.sym} 0 200 0 0 {name=p3 lab=vbo}

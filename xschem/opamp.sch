@@ -103,10 +103,10 @@ C {devices/lab_pin.sym} 1980 400 0 0 {name=l50 lab=gp}
 C {devices/lab_pin.sym} 2020 430 0 1 {name=l51 lab=outp}
 C {devices/lab_pin.sym} 2020 400 0 1 {name=l52 lab=vdda}
 T {output PMOS} 2060 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 400 0 0 {name=Ccp model=cap_mim_m3_1 W=36.6 L=36.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 400 0 0 {name=Ccp model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 370 0 1 {name=l53 lab=zp}
 C {devices/lab_pin.sym} 2400 430 0 1 {name=l54 lab=outp}
-T {Miller 2.7 pF, sets hold noise} 2460 440 0 0 0.2 0.2 {}
+T {Miller 3.2 pF, first-stage noise} 2460 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2800 400 0 0 {name=Rzp W=4 L=1 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2800 370 0 1 {name=l55 lab=xp}
 C {devices/lab_pin.sym} 2800 430 0 1 {name=l56 lab=zp}
@@ -139,10 +139,10 @@ C {devices/lab_pin.sym} 1180 700 0 0 {name=l68 lab=gn}
 C {devices/lab_pin.sym} 1220 730 0 1 {name=l69 lab=outn}
 C {devices/lab_pin.sym} 1220 700 0 1 {name=l70 lab=vdda}
 T {output PMOS} 1260 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 700 0 0 {name=Ccn model=cap_mim_m3_1 W=36.6 L=36.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 700 0 0 {name=Ccn model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 670 0 1 {name=l71 lab=zn}
 C {devices/lab_pin.sym} 1600 730 0 1 {name=l72 lab=outn}
-T {Miller 2.7 pF, sets hold noise} 1660 740 0 0 0.2 0.2 {}
+T {Miller 3.2 pF, first-stage noise} 1660 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 700 0 0 {name=Rzn W=4 L=1 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 670 0 1 {name=l73 lab=xn}
 C {devices/lab_pin.sym} 2000 730 0 1 {name=l74 lab=zn}
@@ -172,6 +172,14 @@ C {devices/lab_pin.sym} 4000 970 0 1 {name=l87 lab=ssd}
 C {devices/lab_pin.sym} 4000 1030 0 1 {name=l88 lab=vss}
 C {devices/lab_pin.sym} 3980 1000 0 0 {name=l89 lab=vss}
 T {load mirror, 5.4x Rsn} 4060 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1000 0 0 {name=Colp model=cap_mim_m3_1 W=27.4 L=27.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 970 0 1 {name=l90 lab=outp}
+C {devices/lab_pin.sym} 400 1030 0 1 {name=l91 lab=vss}
+T {output 1.5 pF, limits the output stage's noise bandwidth} 460 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1000 0 0 {name=Coln model=cap_mim_m3_1 W=27.4 L=27.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 800 970 0 1 {name=l92 lab=outn}
+C {devices/lab_pin.sym} 800 1030 0 1 {name=l93 lab=vss}
+T {output 1.5 pF, limits the output stage's noise bandwidth} 860 1040 0 0 0.2 0.2 {}
 C {devices/ipin.sym} 0 100 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} 0 150 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} 0 200 0 0 {name=p3 lab=outp}
