@@ -37,6 +37,23 @@ Hold noise over the limit
    degeneration, Cc of 2.7 pF, a wider input pair and wider ph and ph_s switches brought the
    total to 202 uV at tt and 214 uV at ss_hot.
 
+Virtual-ground capacitance in the noise estimate
+   The noise bench took the plan's 0.45 pF for the virtual-ground parasitic, but the input pair,
+   switches and wiring present 1.0 to 1.5 pF, which made 216 uV at ss_hot against the 220 uV
+   limit. The bench now takes the vg capacitance from the vg admittance in the reset state at
+   1 MHz, which also works on an extracted core.
+
+Output stage noise
+   The output devices and zero resistors made about half the hold noise, and it did not fall as
+   Cc grew. A 1.5 pF capacitor from each output to ground limits their noise bandwidth. With Cc at
+   3.2 pF the ss_hot total fell from 216 to 190 uV, with phase margin and slew close to before.
+
+CMFB level sink in triode
+   Mb3 (1/1 um at 20 uA, its drain at vcmref between 0.27 and 0.48 V) lost 6 to 15% of its current
+   over corners, so the output common mode settled -11 to +7 mV from the references' mean. vcmref
+   now has its own low-Vdsat 16/2 um mirror, and Mcr runs at the current density of the control
+   device, which brings the offset within 4 mV at every corner.
+
 Input pair starved in the hold
    The PMOS cascode under the input pair had its gate at ground. Its Vsg of nearly 1 V held the
    pair's drain near 1 V, so with the virtual ground at 0.2 to 0.25 V in the hold the pair was in
@@ -72,6 +89,14 @@ DC point of the loop bench
    common-mode loop and hid the CMFB sign. It was removed, and vg takes its DC level through
    1 Gohm to vcmi.
 
+Common-mode loop broken at cmc alone
+   The input common mode closes a positive loop of its own through the capacitors and the tail
+   (43 dB at 180 degrees from 100 Hz to 100 kHz), so the loop seen only at the CMFB control
+   turned through 180 degrees, and the old margin, folded into 0 to 360 degrees, could not tell a
+   positive loop from a negative one. The loop bench now injects the common mode at the opamp
+   inputs too, combines both return differences, reads each loop's sign where its gain peaks and
+   its margin from that sign, so a positive loop reads a negative margin.
+
 Closed bootstrapped switches in AC benches
    A closed bootstrapped switch holds its gate above its source only by the charge of its boost
    capacitor, which an operating point does not have. Each boost node now takes its level
@@ -89,8 +114,10 @@ Tone bench time-out
 Start-up count held to the CM target
    The start-up count first required the output common mode within 10 mV of the reference. At
    ss_hot the common mode settles 11 mV low, a static error of the CMFB, so the bench reported
-   no figure. The count now judges the held value and the common mode against their own final
-   values, and the static common-mode error is printed apart as cm_offset_mv.
+   no figure. The count then judged the held value and the common mode only against their own
+   final values, so a stage latched at a rail passed in one cycle. The count now also fails when
+   the last held value is more than 10 mV from the applied input or the last common mode more
+   than 10 mV from the references' mean, and the CMFB was mended (CMFB level sink in triode).
 
 Switches and comparators
 ------------------------
