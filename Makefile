@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists rtl check tone clean
+.PHONY: all netlists rtl layout coupling picture check tone clean
 
 all: netlists rtl
 
@@ -28,6 +28,30 @@ build/phase_gen_cosim.so: rtl/phase_gen_cosim.v rtl/phase_gen.sv
 	rm -rf build/phase_gen_cosim_obj_dir $@
 	cd build && ngspice vlnggen ../rtl/phase_gen_cosim.v ../rtl/phase_gen.sv > vlnggen.log 2>&1 || (cat vlnggen.log && false)
 	@test -s $@ || (cat build/vlnggen.log && false)
+
+# core layout, drawn by Magic from its script
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/smdac_core.gds
+
+build/layout/smdac_core.gds: layout/smdac_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/smdac_core.tcl < /dev/null > build/layout/magic.log 2>&1 || true
+	@test -s $@ || (grep -B2 -A2 '^Error' build/layout/magic.log; false)
+
+# coupling from the input plates to the virtual grounds, on the extracted core
+coupling: layout
+	signoff extract signoff/smdac_core.toml smdac_core
+	python3 -m nectar.coupling build/extracted/smdac_core.spice
+
+# layout picture, with the klayout module of $(PYTHON_EXE)
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+
+picture: doc/smdac_core_layout.png
+
+doc/smdac_core_layout.png: build/layout/smdac_core.gds layout/plot.py
+	$(LAYOUT_PYTHON) layout/plot.py $< $@
 
 # coherent tone at typical
 tone: all

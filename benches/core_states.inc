@@ -7,7 +7,7 @@
 + psa psa_b psap ph_s ph pd fb dac_p dac_n dac_p_b dac_z dac_n_b vdda vss vgdc=0.45
 xcore ap an bp bn voutp voutn xp xn rvp rvn vcmi vrefp vrefn ibias
 + psa psa_b psap ph_s ph pd fb dac_p dac_n dac_p_b dac_z dac_n_b vdda vss
-+ vgp vgn cmc pin_p pin_n pin_c smdac_core_open
++ vgp vgn cmc pin_p pin_n pin_c smdac_core
 
 * differential probe, opamp inn on vgp and inp on vgn
 vdp pin_n vgp dc 0 ac 0

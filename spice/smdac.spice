@@ -31,9 +31,10 @@ xscmn voutn rvn fb_g vdda vss boot_cm
 xspd voutp voutn pd_g vdda vss boot_pd
 xsx xp xn pd_g vdda vss boot_x
 
-* core
+* core, amplifier inputs crossed so voutp feeds back to vgp
 xcore ap an bp bn voutp voutn xp xn rvp rvn vcmi vrefp vrefn ibias
-+ psa_g psa_gb psap_g ph_s_g ph_g pd_g fb_g dac_p_g dac_n_g dac_p_gb dac_z_g dac_n_gb vdda vss smdac_core
++ psa_g psa_gb psap_g ph_s_g ph_g pd_g fb_g dac_p_g dac_n_g dac_p_gb dac_z_g dac_n_gb vdda vss
++ vgp vgn cmc vgn vgp cmc smdac_core
 
 * sub-ADC
 xadc voutp voutn vrefp vrefn vcmi pd_g pd_gb ph_g ph_gb strobe_g ibias comp_p comp_n vdda vss sub_adc
