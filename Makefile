@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists rtl layout coupling picture check tone clean
+.PHONY: all netlists rtl layout extract coupling picture check tone clean
 
 all: netlists rtl
 
@@ -32,7 +32,7 @@ build/phase_gen_cosim.so: rtl/phase_gen_cosim.v rtl/phase_gen.sv
 # core layout, drawn by Magic from its script
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/smdac_core.gds
+layout: build/layout/smdac_core.gds build/layout/smdac_core.spice
 
 build/layout/smdac_core.gds: layout/smdac_core.tcl
 	@mkdir -p build/layout
@@ -40,10 +40,19 @@ build/layout/smdac_core.gds: layout/smdac_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/smdac_core.tcl < /dev/null > build/layout/magic.log 2>&1 || true
 	@test -s $@ || (grep -B2 -A2 '^Error' build/layout/magic.log; false)
 
+# extracted core, with each device's drawn units merged into one instance
+# The kit scales mismatch by mult, not by m, so a merged instance carries both.
+extract: build/layout/smdac_core.spice
+
+build/layout/smdac_core.spice: build/layout/smdac_core.gds layout/extract.tcl spice/smdac_core.spice
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > build/layout/extract.log 2>&1 || true
+	@test -s build/layout/smdac_core.ext.spice || (grep -B2 -A2 '^Error' build/layout/extract.log; false)
+	sed -E 's/ M=([0-9]+)$$/ m=\1 mult=\1/' build/layout/smdac_core.ext.spice > $@
+
 # coupling from the input plates to the virtual grounds, on the extracted core
 coupling: layout
-	signoff extract signoff/smdac_core.toml smdac_core
-	python3 -m nectar.coupling build/extracted/smdac_core.spice
+	python3 -m nectar.coupling build/layout/smdac_core.spice
 
 # layout picture, with the klayout module of $(PYTHON_EXE)
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
@@ -60,9 +69,11 @@ tone: all
 	@echo "tone: spectrum in build/tone_spectrum.png"
 
 # tests and sign-off
-check: all
+check: all layout
 	@echo "check: pytest"
 	python3 -m pytest tests
+	@echo "check: coupling from the input plates to the virtual grounds"
+	python3 -m nectar.coupling build/layout/smdac_core.spice
 	@for config in $(CONFIGS); do \
 	    echo "check: signoff run $$config"; \
 	    signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log; \
