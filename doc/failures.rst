@@ -122,6 +122,29 @@ Start-up count held to the CM target
 Switches and comparators
 ------------------------
 
+Boosted nodes against grounded gates
+   While a bootstrapped switch was on, XM8 held pg at vss and cp sat one boost above the switched
+   node, so XM6 and XM7 saw up to 3.5 V, against the 1.95 V model range of the kit's 1.8 V devices.
+   pg now follows the bottom plate: a minimum-size device kicks it there and a device gated by g
+   holds it. The worst device of any size now sees 1.94 V at ff_cold (stress bench).
+
+Output short boosted from one output
+   At the start of pd the output short's gate sat one boost above voutp, so VDDA plus the residue
+   above voutn. The short is now two halves in series, each boosted from its own output, and the
+   first-stage short is built the same way.
+
+Discharge device at VDDA inputs
+   With its gate at VDDA, the gate-discharge device XM10 saw 2.5 V when the switched nodes sat at
+   VDDA after reset. Its gate now sits on cp, with a cascode gated by VDDA above the onb device.
+
+Bottom plate below ground at turn-on
+   The bottom plate floated while the boost capacitor charged the gate and dipped to -0.47 V. A
+   res_high_po delays the ground release until the bottom-plate follower conducts.
+
+Switch control overshoot
+   The phase driver's edge overshot the switch's own control inverter by about 90 mV at ff_cold,
+   more than the stress margin. A res_high_po now filters the control input of each switch.
+
 Input switch on-resistance
    With a 40 um main device the input switch had 45 ohm at ss_hot. It is now 48 um with a larger
    boost capacitor, 34 ohm at ss_hot.
