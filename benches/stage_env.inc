@@ -12,11 +12,17 @@ rbias ibias 0 10meg
 rinp vinp_src vinp 25
 rinn vinn_src vinn 25
 
-* gated 160 MHz clock, 100 ps edges
-vclkfree clkfree 0 pulse(0 {vddd} 3.125n 100p 100p 3.025n 6.25n)
+* gated 160 MHz clock behind 50 ohm, 100 ps edges, rising at 3.125 ns
+* The logic sees the clock only at time points. vcrossings drives nothing, but its vertices are
+* breakpoints 0.2 ps after each threshold crossing, so every edge reaches the logic at an exact
+* time. The trapezoid itself sets no breakpoints and the clock node carries no capacitor, which
+* leaves the time step free at the edges where nothing analog moves.
+bclkfree clkfree 0 v = {vddd} * u(time - 3.125n)
++ * max(0, min(1, max((time - 6.25n * floor(time / 6.25n) - 3.125n) / 100p, 1 - (time - 6.25n * floor(time / 6.25n)) / 100p)))
+vcrossings crossings 0 pwl(0 0 3.1752n 1 6.3002n 0 9.4252n 1) r=3.1752n
+rcrossings crossings 0 1meg
 bclk clkgated 0 v = v(clkfree) * v(clk_en)
 rclk clkgated clk 50
-cclk clk 0 10f
 
 * reset, released after three clock periods
 vrst rst_src 0 pwl(0 0 19.5n 0 19.6n {vddd})

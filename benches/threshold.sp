@@ -44,16 +44,18 @@ xsub_adc voutp voutn vrefp vrefn vcmi pd pd_b ph ph_b strobe ibias comp_p comp_n
 set failed = 0
 save comp_p comp_n vdda
 
-* bisect each threshold over half the full scale, 9 steps to 1 mV
+* Bisect each threshold within 62.5 mV of its nominal value, 7 steps to 1 mV. For a threshold
+* inside the window these are the last 7 steps of a 9-step search over half the full scale. A
+* threshold outside it never trips both ways, which fails the run.
 foreach sign 1 -1
-  let low = ($sign - 1) / 4
-  let high = ($sign + 1) / 4
+  let low = $sign / 4 - 0.0625
+  let high = $sign / 4 + 0.0625
   set low = "$&low"
   set high = "$&high"
   set seen_one = 0
   set seen_zero = 0
   set count = 0
-  while $count < 9
+  while $count < 7
     let middle = ($low + $high) / 2
     let plus = 0.9 + middle / 2
     let minus = 0.9 - middle / 2

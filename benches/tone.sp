@@ -18,16 +18,23 @@ vclken clk_en 0 1
 vinp vinp_src 0 sin(0.9 0.445625 9.21875meg 0 0 0)
 vinn vinn_src 0 sin(0.9 -0.445625 9.21875meg 0 0 0)
 
+* KLU, and trtol = 3 in place of the 1 that ngspice forces while XSPICE devices are present.
+* At ss_cold this reads SFDR and SNDR within 0.1 dB of a reltol = 1e-4 run, and the held values
+* within 0.03 mV of it once a common sampling delay of 5 ps is taken out.
+* The clock crossings keep the logic's edge times exact.
+.options klu
+
 .control
-save v(voutp) v(voutn) v(vrefp) v(vrefn) v(ph) v(psa) v(psap) v(code1) v(code0) v(vinp_src) v(vinn_src) v(vdda) i(vdda)
-tran 1n 7.6u
-* supply power over the measured record
-meas tran vdda_avg avg v(vdda) from=1.1u to=7.5u
-meas tran idda_avg avg i(vdda) from=1.1u to=7.5u
+set xtrtol=3
+save v(voutp) v(voutn) v(vrefp) v(vrefn) v(ph) v(psa) v(psap) v(code1) v(code0) v(vinp_src) v(vinn_src) v(xdut.psap_g) v(xload.track_g) v(xdut.dac_p_g) v(xdut.dac_z_g) v(xdut.dac_n_g) v(xdut.dac_p_gb) v(xdut.dac_n_gb) v(vdda) i(vdda)
+tran 1n 7.47u
+* supply power over the 64 sample periods of the record
+meas tran vdda_avg avg v(vdda) from=1.0u to=7.4u
+meas tran idda_avg avg i(vdda) from=1.0u to=7.4u
 let vdda_mw = -1000 * vdda_avg * idda_avg
 print vdda_mw
 set wr_singlescale
 set wr_vecnames
-wrdata tone.dat v(voutp) v(voutn) v(vrefp) v(vrefn) v(ph) v(psa) v(psap) v(code1) v(code0) v(vinp_src) v(vinn_src)
+wrdata tone.dat v(voutp) v(voutn) v(vrefp) v(vrefn) v(ph) v(psa) v(psap) v(code1) v(code0) v(vinp_src) v(vinn_src) v(xdut.psap_g) v(xload.track_g) v(xdut.dac_p_g) v(xdut.dac_z_g) v(xdut.dac_n_g) v(xdut.dac_p_gb) v(xdut.dac_n_gb)
 .endc
 .end

@@ -15,6 +15,16 @@ TIMING_TOLERANCE = 0.05
 
 DECISIONS = {(0, 0): -1, (0, 1): 0, (1, 0): 1}
 
+# Next stage's track switch driver, and the DAC switch gates with the edge that opens each switch
+TRACK = "xload.track_g"
+RELEASES = {
+    "xdut.dac_p_g": "falling",
+    "xdut.dac_z_g": "falling",
+    "xdut.dac_n_g": "falling",
+    "xdut.dac_p_gb": "rising",
+    "xdut.dac_n_gb": "rising",
+}
+
 
 class MeasureError(Exception):
     """A record that does not allow the measurement."""
@@ -69,15 +79,15 @@ def samples(data):
     level = logic_level(data)
     vd = data["voutp"] - data["voutn"]
 
-    # End of each hold and its residue instant
+    # End of each hold, and its residue at the instant the next stage's track switch opens
     holds = edges.falling(time, data["ph"], level)
     hold_starts = edges.rising(time, data["ph"], level)
-    psa_falls = edges.falling(time, data["psa"], level)
+    track_falls = edges.falling(time, data[TRACK], level)
     psap_falls = edges.falling(time, data["psap"], level)
-    holds = holds[holds < (psa_falls[-1] if len(psa_falls) else -np.inf)]
+    holds = holds[holds < (track_falls[-1] if len(track_falls) else -np.inf)]
     if not len(holds):
         raise MeasureError("no hold is followed by a residue phase")
-    residue_time = psa_falls[np.searchsorted(psa_falls, holds, side="right")]
+    residue_time = track_falls[np.searchsorted(track_falls, holds, side="right")]
 
     # Sampling instant and hold start before each hold
     def before(instants):
@@ -103,7 +113,10 @@ def samples(data):
         & _near_median(residue_time - holds)
     )
 
-    vref = edges.at(time, data["vrefp"] - data["vrefn"], residue_time)
+    # Reference at the end of psa, before its own switches kick the reference pins
+    psa_falls = edges.falling(time, data["psa"], level)
+    reference_time = psa_falls[np.maximum(np.searchsorted(psa_falls, residue_time) - 1, 0)]
+    vref = edges.at(time, data["vrefp"] - data["vrefn"], reference_time)
     return Samples(
         hold=holds,
         sample=sample,
@@ -116,6 +129,38 @@ def samples(data):
         static=static & np.isfinite(sample),
         regular=regular,
     )
+
+
+def release_margins(data, record):
+    """Time from each residue instant to the first DAC switch release in its residue phase.
+
+    A residue phase runs from the rise of psa to the next rise. Every phase must release
+    exactly one DAC select, so a phase without a release fails the measurement.
+    """
+    time = data["time"]
+    level = logic_level(data)
+    starts = edges.rising(time, data["psa"], level)
+    releases = np.sort(np.concatenate([edges.crossings(time, data[name], level, direction)
+                                       for name, direction in RELEASES.items()]))
+    margins = []
+    for instant in record.residue_time:
+        earlier, later = starts[starts < instant], starts[starts > instant]
+        if not len(earlier):
+            raise MeasureError(f"no psa rise before the residue instant at {instant * 1e9:.2f} ns")
+        end = later[0] if len(later) else np.inf
+        inside = releases[(releases > earlier[-1]) & (releases < end)]
+        if not len(inside):
+            raise MeasureError(f"no DAC release in the residue phase read at {instant * 1e9:.2f} ns")
+        margins.append(inside[0] - instant)
+    return np.array(margins)
+
+
+def lowest(data, names, start):
+    """Lowest value of the named columns from start to the end of the record."""
+    keep = data["time"] >= start
+    if not keep.any():
+        raise MeasureError(f"record ends before {start * 1e9:.2f} ns")
+    return float(min(data[name][keep].min() for name in names))
 
 
 def ideal_decision(held, vref):

@@ -8,21 +8,20 @@ from . import edges, wrdata
 from .function import GAIN_LIMIT, MeasureError, logic_level
 from .post import main, progress, run_folder
 
-COLUMNS = ("voutp", "voutn", "vrefp", "vrefn", "ph", "psa")
+COLUMNS = ("voutp", "voutn", "vrefp", "vrefn", "ph", "psa", "vinp_src", "vinn_src")
 RAMP_END = 1e-6
 HELD_LIMIT = 0.002
 COMMON_LIMIT = 0.005
 MINIMUM_TAIL = 5
 
-# The start-up testbench applies 0.3 V differential. The stage must end holding it, and with its
-# output common mode at the references' mean, within the accuracy of the static hold and the CMFB.
-APPLIED = 0.3
+# The stage must end holding the applied input, with its output common mode at the references'
+# mean, within the accuracy of the static hold and the CMFB.
 HELD_TARGET = GAIN_LIMIT
 COMMON_TARGET = 0.010
 
 
 def _at_holds(data):
-    """Held value, common mode and reference mean at each hold that ends after the ramp."""
+    """Held value, common mode, reference mean and applied input at each hold that ends after the ramp."""
     time = data["time"]
     holds = edges.falling(time, data["ph"], logic_level(data))
     holds = holds[holds > RAMP_END]
@@ -31,7 +30,8 @@ def _at_holds(data):
     held = edges.at(time, data["voutp"] - data["voutn"], holds)
     common = edges.at(time, (data["voutp"] + data["voutn"]) / 2, holds)
     reference = edges.at(time, (data["vrefp"] + data["vrefn"]) / 2, holds)
-    return held, common, reference
+    applied = edges.at(time, data["vinp_src"] - data["vinn_src"], holds)
+    return held, common, reference, applied
 
 
 def cycles(data):
@@ -40,15 +40,15 @@ def cycles(data):
     The last held value must match the applied input and the last common mode the references' mean.
     Each hold is then judged against those last values, so the count measures settling alone.
     """
-    held, common, reference = _at_holds(data)
+    held, common, reference, applied = _at_holds(data)
 
     # Final state against the applied input and the references' mean
-    held_error = held[-1] - APPLIED
+    held_error = held[-1] - applied[-1]
     common_error = common[-1] - reference[-1]
     progress(f"startup: {len(held)} holds after the ramp, last held {held[-1] * 1e3:+.2f} mV, "
              f"common mode {common_error * 1e3:+.2f} mV from reference")
     if abs(held_error) > HELD_TARGET:
-        raise MeasureError(f"held output ends at {held[-1]:+.4f} V, {held_error * 1e3:+.1f} mV from the applied {APPLIED:g} V")
+        raise MeasureError(f"held output ends at {held[-1]:+.4f} V, {held_error * 1e3:+.1f} mV from the applied {applied[-1]:+.4f} V")
     if abs(common_error) > COMMON_TARGET:
         raise MeasureError(f"output common mode ends {common_error * 1e3:+.1f} mV from the references' mean")
 
@@ -63,7 +63,7 @@ def cycles(data):
 
 def offset(data):
     """Output common mode at the last hold, less the mean of the references, in mV."""
-    _, common, reference = _at_holds(data)
+    _, common, reference, _ = _at_holds(data)
     return (common[-1] - reference[-1]) * 1e3
 
 

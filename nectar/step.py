@@ -4,10 +4,12 @@ import sys
 
 import numpy as np
 
-from . import function, settling, wrdata
+from . import edges, function, grid, settling, wrdata
 from .post import main, progress, run_folder
 
-COLUMNS = ("voutp", "voutn", "vrefp", "vrefn", "ph", "psa", "psap", "code1", "code0", "vinp_src", "vinn_src")
+VIRTUAL_GROUNDS = ("xdut.xcore.vgp", "xdut.xcore.vgn")
+COLUMNS = ("voutp", "voutn", "vrefp", "vrefn", "ph", "psa", "psap", "code1", "code0", "vinp_src", "vinn_src",
+           grid.SAMPLING[1], function.TRACK, *function.RELEASES, *VIRTUAL_GROUNDS)
 SKIPPED = 5
 
 
@@ -30,6 +32,21 @@ def measure():
     record = record.select(keep & record.regular)
     if not len(record):
         raise function.MeasureError("no sample left to check")
+
+    # Sampling edges against the 100 ns grid, with gaps where the clock stops
+    edge_rms = grid.sampling_rms(data, lambda message: progress(f"step: {message}"))
+
+    # DAC release after the next stage has sampled
+    margins = function.release_margins(data, record)
+    progress(f"step: DAC release {margins.min() * 1e9:.3f} to {margins.max() * 1e9:.3f} ns after the next stage samples")
+
+    # Lowest virtual ground after the skipped periods
+    starts = edges.rising(data["time"], data["psa"], function.logic_level(data))
+    if len(starts) <= SKIPPED:
+        raise function.MeasureError(f"only {len(starts)} residue phases in the record")
+    vg_min = function.lowest(data, VIRTUAL_GROUNDS, starts[SKIPPED])
+
+    # Code and residue of each sample
     flags, reasons = function.check(record)
     for k in np.nonzero(flags)[0]:
         progress(f"step: sample at {record.hold[k] * 1e9:.2f} ns: {reasons[k]}")
@@ -38,6 +55,9 @@ def measure():
     figures = settling.figures(results)
     figures["function_errors"] = int(flags.sum())
     figures["codes_seen"] = len(set(function.codes(record).tolist()))
+    figures["edge_rms_ps"] = edge_rms * 1e12
+    figures["dac_margin_ns"] = float(margins.min()) * 1e9
+    figures["vg_min_v"] = vg_min
     return figures
 
 

@@ -4,10 +4,11 @@ import sys
 
 import numpy as np
 
-from . import function, spectrum, wrdata
+from . import function, grid, spectrum, wrdata
 from .post import main, progress, run_folder
 
-COLUMNS = ("voutp", "voutn", "vrefp", "vrefn", "ph", "psa", "psap", "code1", "code0", "vinp_src", "vinn_src")
+COLUMNS = ("voutp", "voutn", "vrefp", "vrefn", "ph", "psa", "psap", "code1", "code0", "vinp_src", "vinn_src",
+           grid.SAMPLING[1], function.TRACK, *function.RELEASES)
 SKIPPED = 10
 RECORD = 64
 
@@ -54,8 +55,13 @@ def measure():
     for k in np.nonzero(flags)[0]:
         progress(f"tone: sample {SKIPPED + k} at {record.hold[k] * 1e9:.2f} ns: {reasons[k]}")
 
+    # Sampling edges against the 100 ns grid, and the DAC release after the next stage samples
+    edge_rms = grid.sampling_rms(data, lambda message: progress(f"tone: {message}"), gaps=False)
+    margins = function.release_margins(data, record)
+
     plot(record.held, folder / "spectrum.png")
-    return {"sfdr_db": float(sfdr), "sndr_db": float(sndr), "function_errors": int(flags.sum())}
+    return {"sfdr_db": float(sfdr), "sndr_db": float(sndr), "function_errors": int(flags.sum()),
+            "edge_rms_ps": edge_rms * 1e12, "dac_margin_ns": float(margins.min()) * 1e9}
 
 
 if __name__ == "__main__":

@@ -22,6 +22,10 @@ module phase_gen (
     logic [3:0] next_tick;
     logic       decision_p;
     logic       decision_n;
+    logic       select_p;
+    logic       select_z;
+    logic       select_n;
+    logic       release_dac;
 
     // Every phase is registered from the tick it will hold after this edge.
     assign next_tick = tick + 4'd1;
@@ -76,21 +80,37 @@ module phase_gen (
     // DAC selects and code at tick 0
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            dac_p <= 1'b0;
-            dac_z <= 1'b0;
-            dac_n <= 1'b0;
-            code  <= 2'b01;
+            select_p <= 1'b0;
+            select_z <= 1'b0;
+            select_n <= 1'b0;
+            code     <= 2'b01;
         end else if (next_tick == 4'd0) begin
-            dac_p <= decision_p && !decision_n;
-            dac_z <= decision_p == decision_n;
-            dac_n <= decision_n && !decision_p;
-            code  <= decision_p && !decision_n ? 2'b10
-                   : decision_n && !decision_p ? 2'b00 : 2'b01;
-        end else if (next_tick == 4'd6) begin
-            dac_p <= 1'b0;
-            dac_z <= 1'b0;
-            dac_n <= 1'b0;
+            select_p <= decision_p && !decision_n;
+            select_z <= decision_p == decision_n;
+            select_n <= decision_n && !decision_p;
+            code     <= decision_p && !decision_n ? 2'b10
+                      : decision_n && !decision_p ? 2'b00 : 2'b01;
+        end else if (next_tick == 4'd7) begin
+            select_p <= 1'b0;
+            select_z <= 1'b0;
+            select_n <= 1'b0;
         end
     end
+
+    // DAC release on the falling edge in tick 6
+    // The next stage's track switch opens on the rising edge that ends psa. Releasing the
+    // b plates half a tick later keeps their charge kick out of the residue it samples.
+    // release_dac is high from before the selects clear at tick 7 until after, so the
+    // gated outputs cannot glitch.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            release_dac <= 1'b0;
+        else
+            release_dac <= tick == 4'd6;
+    end
+
+    assign dac_p = select_p && !release_dac;
+    assign dac_z = select_z && !release_dac;
+    assign dac_n = select_n && !release_dac;
 
 endmodule

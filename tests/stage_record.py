@@ -8,9 +8,16 @@ PERIOD = 100e-9
 TICK = PERIOD / 16
 START = 20e-9
 DELAY = 0.19e-9
+DRIVER = 0.3e-9
 EDGE = 0.1e-9
 VDDD = 1.8
-COLUMNS = ("voutp", "voutn", "vrefp", "vrefn", "ph", "psa", "psap", "code1", "code0", "vinp_src", "vinn_src")
+VCMI = 0.45
+SELECTS = {-1: "n", 0: "z", 1: "p"}
+INVERTED = ("xdut.dac_p_gb", "xdut.dac_n_gb")
+GATES = ("xdut.psap_g", "xload.track_g", "xdut.dac_p_g", "xdut.dac_z_g", "xdut.dac_n_g") + INVERTED
+GROUNDS = ("xdut.xcore.vgp", "xdut.xcore.vgn")
+COLUMNS = ("voutp", "voutn", "vrefp", "vrefn", "ph", "psa", "psap", "code1", "code0", "vinp_src", "vinn_src") + GATES
+STEP_COLUMNS = COLUMNS + GROUNDS
 CODES = {-1: (0, 0), 0: (0, 1), 1: (1, 0)}
 
 
@@ -30,7 +37,8 @@ class StageRecord:
         self.vref = vref
         self.common = common
         self.reference_common = reference_common
-        self.logic = {name: [] for name in ("ph", "psa", "psap", "code1", "code0")}
+        self.logic = {name: [] for name in ("ph", "psa", "psap", "code1", "code0") + GATES}
+        self.grounds = {name: [] for name in GROUNDS}
         self.vd = []
         self.extra_times = []
         self.applied = lambda t: np.zeros_like(np.asarray(t, dtype=float))
@@ -54,7 +62,8 @@ class StageRecord:
         return self.crossing(period, 5)
 
     def residue_instant(self, period):
-        return self.crossing(period + 1, 6)
+        """The next stage's track switch driver falls after the psa edge that ends tick 5."""
+        return self.crossing(period + 1, 6) + DRIVER
 
     # Logic waves
     def pulse(self, name, on, off):
@@ -65,14 +74,27 @@ class StageRecord:
             self.pulse("psa", self.crossing(period, 0), self.crossing(period, 6))
             self.pulse("psap", self.crossing(period, 0), self.crossing(period, 5))
             self.pulse("ph", self.crossing(period, 9), self.crossing(period, 15))
+            self.pulse("xload.track_g", self.crossing(period, 0) + DRIVER, self.crossing(period, 6) + DRIVER)
+            self.pulse("xdut.psap_g", self.crossing(period, 0) + DRIVER, self.crossing(period, 5) + DRIVER)
 
-    def code(self, period, decision=None, bits=None):
-        """Code of sample period, shown from tick 0 of the next period."""
+    def code(self, period, decision=None, bits=None, release=6.5):
+        """Code of sample period, shown from tick 0 of the next period.
+
+        Its DAC select drives the switch gates from tick 0 of the next period to the given tick.
+        """
         bits = CODES[decision] if bits is None else bits
         on, off = self.crossing(period + 1, 0), self.crossing(period + 2, 0)
         for name, bit in zip(("code1", "code0"), bits):
             if bit:
                 self.pulse(name, on, off)
+        select = SELECTS[{value: key for key, value in CODES.items()}.get(tuple(bits), 0)]
+        names = [f"xdut.dac_{select}_g"] + [name for name in INVERTED if f"_{select}_" in name]
+        for name in names:
+            self.pulse(name, on + DRIVER, self.crossing(period + 1, release) + DRIVER)
+
+    def ground(self, name, time, value, width=2e-9):
+        """A triangular dip of a virtual ground to value at time."""
+        self.grounds[name] += [(time - width / 2, VCMI), (time, value), (time + width / 2, VCMI)]
 
     # Output waves
     def output(self, period, held, residue, hold_shape=()):
@@ -122,6 +144,7 @@ class StageRecord:
         times += [np.array([time for pair in self.logic[name] for time in pair]) + offset
                   for name in self.logic for offset in (-EDGE / 2, EDGE / 2)]
         times += [np.array([time for time, _ in self.vd]), np.array(self.extra_times)]
+        times += [np.array([time for time, _ in points]) for points in self.grounds.values()]
         times = np.unique(np.concatenate(times))
         times = times[(times >= 0) & (times <= end)]
 
@@ -138,6 +161,10 @@ class StageRecord:
         }
         for name in self.logic:
             columns_data[name] = self.wave(name, times)
+        for name in INVERTED:
+            columns_data[name] = VDDD - columns_data[name]
+        for name, points in self.grounds.items():
+            columns_data[name] = np.interp(times, *zip(*sorted(points))) if points else np.full_like(times, VCMI)
 
         header = "time" + "".join(f" v({name})" for name in columns)
         table = np.column_stack([times] + [columns_data[name] for name in columns])

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from nectar import settling, wrdata
-from stage_record import COLUMNS, StageRecord
+from stage_record import COLUMNS, STEP_COLUMNS, StageRecord
 
 STOP = 300e-9
 
@@ -34,7 +34,7 @@ def step_record(tmp_path, rise_error, fall_error, stops=((8, 12, STOP), (11, 12,
             record.code(period, 1 if held > 0 else -1)
         else:
             record.ideal_sample(period, held)
-    return record.write(tmp_path / "step.dat")
+    return record.write(tmp_path / "step.dat", STEP_COLUMNS)
 
 
 @pytest.mark.parametrize("rise_error, fall_error", [(0.3e-3, 0.7e-3), (0.7e-3, 0.3e-3)])
@@ -69,4 +69,7 @@ def test_step_post(tmp_path):
     assert float(figures["settle_fall_mv"]) == pytest.approx(0.45, abs=1e-3)
     assert figures["function_errors"] == "0"
     assert figures["codes_seen"] == "3"
+    assert float(figures["edge_rms_ps"]) == pytest.approx(0.0, abs=1e-3)
+    assert float(figures["dac_margin_ns"]) == pytest.approx(3.125, abs=1e-3)
+    assert float(figures["vg_min_v"]) == pytest.approx(0.45, abs=1e-6)
     assert "samples 8, 11 skipped" in result.stderr

@@ -10,12 +10,16 @@ import pytest
 from nectar import startup, wrdata
 from stage_record import StageRecord
 
-COLUMNS = ("voutp", "voutn", "vrefp", "vrefn", "ph", "psa")
+COLUMNS = ("voutp", "voutn", "vrefp", "vrefn", "ph", "psa", "vinp_src", "vinn_src")
 
 
-def startup_record(tmp_path, held_settles, common_settles, periods=30, final=0.3):
-    """Held value and common mode reach their final values at the given sample counts after 1 us."""
+def startup_record(tmp_path, held_settles, common_settles, periods=30, final=0.3, applied=0.3):
+    """Held value and common mode reach their final values at the given sample counts after 1 us.
+
+    The input ramps to the applied value over the first microsecond.
+    """
     record = StageRecord(periods)
+    record.applied = lambda t: applied * np.clip(np.asarray(t, dtype=float) / 1e-6, 0.0, 1.0)
     record.phases()
     first = int(np.argmax([record.hold_end(period) > 1e-6 for period in range(periods)]))
     for period in range(periods + 1):
@@ -71,10 +75,13 @@ def test_common_mode_away_from_reference(tmp_path, shift):
     assert startup.offset(data) == pytest.approx(shift * 1e3, abs=0.01)
 
 
-@pytest.mark.parametrize("final, accepted", [(0.309, True), (0.291, True), (0.312, False), (0.288, False), (-0.3, False)])
-def test_held_against_applied_input(tmp_path, final, accepted):
-    print(f"held output settles at {final:+.3f} V with 0.3 V applied")
-    data = startup_record(tmp_path, 3, 1, final=final)
+@pytest.mark.parametrize("final, applied, accepted", [
+    (0.309, 0.3, True), (0.291, 0.3, True), (0.312, 0.3, False), (0.288, 0.3, False), (-0.3, 0.3, False),
+    (-0.205, -0.2, True), (0.3, -0.2, False), (-0.2, 0.3, False),
+])
+def test_held_against_applied_input(tmp_path, final, applied, accepted):
+    print(f"held output settles at {final:+.3f} V with {applied:+.1f} V applied")
+    data = startup_record(tmp_path, 3, 1, final=final, applied=applied)
     if accepted:
         assert startup.cycles(data) == 3
     else:
@@ -111,6 +118,7 @@ def test_held_within_two_millivolts(tmp_path):
 def test_startup_post(tmp_path):
     print("python3 -m nectar.startup on a synthetic run folder")
     record = StageRecord(30)
+    record.applied = lambda t: np.full_like(np.asarray(t, dtype=float), 0.3)
     record.phases()
     for period in range(31):
         record.output(period, 0.3, 0.6)
@@ -122,14 +130,15 @@ def test_startup_post(tmp_path):
     assert result.stdout == "startup_cycles = 1\ncm_offset_mv = 0.0000\n"
 
 
-@pytest.mark.parametrize("damage", ["garbled", "railed"])
+@pytest.mark.parametrize("damage", ["garbled", "railed", "no input"])
 def test_startup_post_fails(tmp_path, damage):
     print(f"python3 -m nectar.startup on a {damage} record prints no figure")
     record = StageRecord(30)
+    record.applied = lambda t: np.full_like(np.asarray(t, dtype=float), 0.3)
     record.phases()
     for period in range(31):
         record.output(period, 1.8 if damage == "railed" else 0.3, 0.6)
-    path = record.write(tmp_path / "startup.dat", COLUMNS)
+    path = record.write(tmp_path / "startup.dat", COLUMNS[:6] if damage == "no input" else COLUMNS)
     if damage == "garbled":
         lines = path.read_text().splitlines()
         lines[len(lines) // 2] = lines[len(lines) // 2].replace("e", "x", 1)
@@ -139,4 +148,5 @@ def test_startup_post_fails(tmp_path, damage):
     print(result.stderr)
     assert result.returncode != 0
     assert result.stdout == ""
-    assert ("garbled" if damage == "garbled" else "held output ends") in result.stderr
+    expected = {"garbled": "garbled", "railed": "held output ends", "no input": "missing column(s) vinp_src, vinn_src"}
+    assert expected[damage] in result.stderr

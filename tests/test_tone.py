@@ -50,6 +50,8 @@ def test_third_harmonic(tmp_path):
     assert figures["sfdr_db"] == pytest.approx(expected, abs=0.1)
     assert figures["sndr_db"] == pytest.approx(expected, abs=0.1)
     assert figures["function_errors"] == 0
+    assert figures["edge_rms_ps"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["dac_margin_ns"] == pytest.approx(3.125, abs=1e-3)
     assert (tmp_path / "spectrum.png").stat().st_size > 1000
 
 
