@@ -81,6 +81,16 @@ Memory of the previous residue
    outputs recovered through 870 ohm. The reset switch is now 16 um, the output short 30 um and
    the first-stage short 16 um, and the held samples match the input within 2 mV at tt.
 
+Logic
+-----
+
+DAC release raced the next stage
+   The DAC selects cleared on the same clock edge that ended psa, and their switches opened 0.04
+   to 0.05 ns before the next stage's track switch driver. Judged at the next stage's sampling
+   instant, 8 residues at tt and 5 at ss_cold missed the 2 mV limit. The selects now clear on the
+   falling clock edge in tick 6, about 3.1 ns after the next stage samples, and that margin is a
+   row.
+
 Testbenches
 -----------
 
@@ -106,6 +116,28 @@ Time step of the stage transients
    The output step of 0.1 ns also capped the internal time step, so a 3.5 us run took over
    20 CPU minutes. The output step is now 1 ns, and the integrator still takes small steps at
    every edge.
+
+Bench clock seen at time points
+   The input bridge of the phase generator turned the clock's threshold crossing into an edge
+   only at the next analog time point, 10 to 20 ps late by an amount that followed the step. The
+   sampling edges deviated from the 100 ns grid by 9.6 ps rms at ss_cold, which took the SNDR from
+   75 to 64 dB. The clock is now a trapezoid with no breakpoints of its own, with a breakpoint
+   0.2 ps after each crossing, and the rms deviation of the sampling edges is a row.
+
+trtol held at 1 by XSPICE
+   With any XSPICE device in a deck, ngspice sets trtol to 1 and ignores ``.options trtol``, so an
+   earlier speed-up credited to trtol = 20 was noise. The transient testbenches now
+   ``set xtrtol=3``, which holds every figure within 0.05 mV of a reltol = 1e-4 run; xtrtol = 7
+   moved residues by 0.13 mV at ss_cold.
+
+Reference read in the psa kick
+   Reading Vref at the new residue instant picked up a 1 to 2 mV kick from the psa switches on the
+   reference pins. Vref is now read at the psa fall.
+
+Threshold search sensitive to the solver
+   KLU, a 1 ns step cap or reltol = 1e-4 moved single threshold samples by up to 8 mV, and the step
+   cap left two comparators undecided. The threshold testbench keeps the default solver and
+   tolerance, and its bisection starts from a +-62.5 mV window (the last seven of the nine steps).
 
 Tone bench time-out
    At ss_cold and ff_cold the tone bench had not finished after the default 30 minutes while
