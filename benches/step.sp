@@ -65,10 +65,10 @@ vclken clk_en 0 pwl(0 1 {tq+2679n} 1 {tq+2679.1n} 0 {tq+2979n} 0 {tq+2979.1n} 1
 
 .control
 set xtrtol=3
-save v(voutp) v(voutn) v(vrefp) v(vrefn) v(ph) v(psa) v(psap) v(code1) v(code0) v(vinp_src) v(vinn_src) v(xdut.psap_g) v(xload.track_g) v(xdut.dac_p_g) v(xdut.dac_z_g) v(xdut.dac_n_g) v(xdut.dac_p_gb) v(xdut.dac_n_gb) v(xdut.xcore.vgp) v(xdut.xcore.vgn)
+save v(voutp) v(voutn) v(vrefp) v(vrefn) v(ph) v(psa) v(psap) v(code1) v(code0) v(vinp_src) v(vinn_src) v(xdut.psap_g) v(xload.track_g) v(xdut.dac_p_g) v(xdut.dac_z_g) v(xdut.dac_n_g) v(xdut.dac_p_gb) v(xdut.dac_n_gb) v(xdut.vgp) v(xdut.vgn)
 tran 1n 3.68u
 set wr_singlescale
 set wr_vecnames
-wrdata step.dat v(voutp) v(voutn) v(vrefp) v(vrefn) v(ph) v(psa) v(psap) v(code1) v(code0) v(vinp_src) v(vinn_src) v(xdut.psap_g) v(xload.track_g) v(xdut.dac_p_g) v(xdut.dac_z_g) v(xdut.dac_n_g) v(xdut.dac_p_gb) v(xdut.dac_n_gb) v(xdut.xcore.vgp) v(xdut.xcore.vgn)
+wrdata step.dat v(voutp) v(voutn) v(vrefp) v(vrefn) v(ph) v(psa) v(psap) v(code1) v(code0) v(vinp_src) v(vinn_src) v(xdut.psap_g) v(xload.track_g) v(xdut.dac_p_g) v(xdut.dac_z_g) v(xdut.dac_n_g) v(xdut.dac_p_gb) v(xdut.dac_n_gb) v(xdut.vgp) v(xdut.vgn)
 .endc
 .end

@@ -7,7 +7,7 @@ import numpy as np
 from . import edges, function, grid, settling, wrdata
 from .post import main, progress, run_folder
 
-VIRTUAL_GROUNDS = ("xdut.xcore.vgp", "xdut.xcore.vgn")
+VIRTUAL_GROUNDS = ("xdut.vgp", "xdut.vgn")
 COLUMNS = ("voutp", "voutn", "vrefp", "vrefn", "ph", "psa", "psap", "code1", "code0", "vinp_src", "vinn_src",
            grid.SAMPLING[1], function.TRACK, *function.RELEASES, *VIRTUAL_GROUNDS)
 SKIPPED = 5

@@ -84,17 +84,17 @@ def test_release_missing(tmp_path):
         function.release_margins(data, samples)
 
 
-@pytest.mark.parametrize("lower", ["xdut.xcore.vgp", "xdut.xcore.vgn"])
+@pytest.mark.parametrize("lower", ["xdut.vgp", "xdut.vgn"])
 def test_lowest_virtual_ground(tmp_path, lower):
     print(f"{lower} dips to -0.31 V after the start, the other to -0.2 V, both to -0.6 V before it")
     record = StageRecord(PERIODS)
     start = record.time(3, 0)
-    other = "xdut.xcore.vgn" if lower == "xdut.xcore.vgp" else "xdut.xcore.vgp"
+    other = "xdut.vgn" if lower == "xdut.vgp" else "xdut.vgp"
     dips = [(lower, record.time(5, 1), -0.31), (other, record.time(4, 1), -0.2),
             (lower, record.time(1, 1), -0.6), (other, record.time(2, 1), -0.6)]
     _, data, _ = stage(tmp_path, dips=dips)
-    assert function.lowest(data, ("xdut.xcore.vgp", "xdut.xcore.vgn"), start) == pytest.approx(-0.31)
-    assert function.lowest(data, ("xdut.xcore.vgp", "xdut.xcore.vgn"), 0.0) == pytest.approx(-0.6)
+    assert function.lowest(data, ("xdut.vgp", "xdut.vgn"), start) == pytest.approx(-0.31)
+    assert function.lowest(data, ("xdut.vgp", "xdut.vgn"), 0.0) == pytest.approx(-0.6)
     with pytest.raises(function.MeasureError, match="record ends"):
-        function.lowest(data, ("xdut.xcore.vgp",), 1.0)
+        function.lowest(data, ("xdut.vgp",), 1.0)
 
