@@ -568,10 +568,15 @@ set a_x(ap) [expr {$array_x - 3.0}]
 set a_x(an) [expr {$array_x - 4.5}]
 set s_x(sp) [expr {$array_right + 3.0}]
 set s_x(sn) [expr {$array_right + 4.5}]
+
+# The a and s lines of each side run on beside each other across the array, so Cs gains the
+# same wiring capacitance in parallel as Cfs and Cff gain from the middle channel.
+set trim_a_end [expr {$array_right + 2.0}]
+set trim_s_start [expr {$array_x - 2.0}]
 foreach net {ap an} {
     foreach r {1 4} {
         set y [bus_of $r $net]
-        hwire metal2 $y $a_x($net) [lindex [lsort -real $bus_points($r,$net)] end]
+        hwire metal2 $y $a_x($net) [expr {max([lindex [lsort -real $bus_points($r,$net)] end], $trim_a_end)}]
         via via2 $a_x($net) $y
     }
     vwire metal3 $a_x($net) $bus_bottom($net) $bus_top($net) 0.8
@@ -579,7 +584,7 @@ foreach net {ap an} {
 foreach net {sp sn} {
     foreach r {1 4} {
         set y [bus_of $r $net]
-        hwire metal2 $y [lindex [lsort -real $bus_points($r,$net)] 0] $s_x($net)
+        hwire metal2 $y [expr {min([lindex [lsort -real $bus_points($r,$net)] 0], $trim_s_start)}] $s_x($net)
         via via2 $s_x($net) $y
     }
     vwire metal3 $s_x($net) $bus_bottom($net) $bus_top($net) 0.8
