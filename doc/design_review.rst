@@ -1,7 +1,8 @@
 Design review
 =============
 
-The plan of the stage was reviewed twice before design work, by reading and hand calculation.
+The plan of the stage was reviewed twice before design work, by reading and hand calculation,
+and the first whole stage was reviewed once more against its netlists, testbenches and CI run.
 Each fault below was shown with a worked case, and the plan carries every fix. The last column
 names the test or run that covers the case and says whether it runs now or comes with a later
 part of the design. Later parts stand in ``signoff/pending`` until they are built.
@@ -121,4 +122,77 @@ Second review
      - serious
      - A configuration of kind analog holds the extracted core to every transistor row, and its
        runs are added to the CPU budget.
-     - Comes with the core layout. It is listed in ``signoff/pending``.
+     - ``signoff/smdac_core.toml`` (DRC, LVS, extraction and pm_hold on the drawn core), and
+       every row of ``signoff/smdac.toml`` runs on the extracted core. Its CPU time is in the
+       README's table (runs now).
+
+Review of the built stage
+-------------------------
+
+The first whole stage departed from the plan in four places, listed in the README. Its netlists,
+testbenches and measurement code were read against the specification, and its figures were
+checked against a CI run and against runs outside CI. The departures hold by hand calculation.
+The cases below were found and fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 33 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - While a bootstrapped switch was on, its gate-discharge path held a node at vss under a
+       gate one boost above the switched node, so devices saw up to 2.9 V at ff_cold, and the
+       output short was boosted from voutp alone.
+     - serious
+     - The discharge gate follows the bottom plate, the output and first-stage shorts are two
+       halves each boosted from its own side, and the five switches are one parametrised
+       schematic.
+     - ``boot_stress`` row, the worst gate-source, gate-drain or drain-source voltage of every
+       size on and off at both input extremes, at most 1.95 V at every corner (runs now).
+   * - No check of the common-mode loop could fail. The sign was printed but not judged, the
+       margin folded a positive loop into a good one, and a stage latched at a rail passed the
+       start-up count.
+     - serious
+     - The loop sign is a row that must be 1, the margin is read from that sign, and the start-up
+       count fails away from the applied input or the references' mean.
+     - ``cm_loop``, ``pm_cmfb`` and ``cm_offset`` rows, and the planted fault that puts the CMFB
+       control on the tail, caught by ``cm_loop`` and ``pm_cmfb`` (run now).
+   * - The DAC switches released 0.2 ns after the next stage's track switch opened at ss_cold,
+       and the residue was read at the logic-level psa edge.
+     - serious
+     - The DAC selects clear on the falling clock edge in tick 6, and each residue is judged when
+       the next stage's track switch opens.
+     - ``dac_margin`` row, at least 1 ns at every corner, and the function rows read at that
+       instant (run now).
+   * - The noise estimate used the plan's virtual-ground capacitance, 0.45 pF, while the input
+       pair alone presents over 1.2 pF, leaving 4% of margin at ss_hot before extraction.
+     - serious
+     - The bench reads the vg capacitance from the circuit in its reset state. Cc of 3.2 pF and
+       1.5 pF output capacitors cut the output stage's noise bandwidth.
+     - Noise row at every corner on the extracted core (runs now).
+   * - The failure note on the level-shift bias gave a droop of 2 mV per hold where the
+       0.12 us time constant gives about 29% of a gate step.
+     - minor
+     - The note is corrected with the figure from a run.
+     - The failure note "Slow recovery of the output stage bias".
+   * - The five bootstrapped switches were copies of one circuit with different widths.
+     - minor
+     - One parametrised schematic, instantiated by each size.
+     - The stress row, which runs every size (runs now).
+   * - The phase generator's edges followed the analog time points, 9.3 ps rms off the 100 ns
+       grid at ss_cold, which alone took the SNDR from about 75 to 65.6 dB.
+     - serious
+     - The bench clock is a trapezoid with a breakpoint just after each threshold crossing.
+     - ``sample_edges_step`` and ``sample_edges_tone`` rows, at most 1 ps rms at every corner
+       (run now).
+   * - The common-mode kick of a D = 0 residue took vg to -0.29 V at ff_cold.
+     - minor
+     - The lowest vg after the first five periods is printed and judged.
+     - ``vg_low`` row, at least -0.3 V at every corner (runs now).
+   * - The output common mode settled 11 mV from the references' mean at ss_hot, because the
+       CMFB level sink lost current in triode.
+     - minor
+     - vcmref has its own low-Vdsat mirror and tracks the control level.
+     - ``cm_offset`` row, within 10 mV at every corner (runs now).

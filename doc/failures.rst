@@ -81,6 +81,27 @@ Memory of the previous residue
    outputs recovered through 870 ohm. The reset switch is now 16 um, the output short 30 um and
    the first-stage short 16 um, and the held samples match the input within 2 mV at tt.
 
+Layout
+------
+
+Cff larger than Cfs after extraction
+   Each virtual-ground line ran beside the output line further than beside the b line, so Cff
+   gained more wiring capacitance than Cfs and the residue gain fell below 2. The b lines now run
+   on past their risers as far as the output lines, which leaves Cfs/Cff at 0.9996 on each side
+   (extracted capacitances at typical).
+
+Phase edges coupled into the virtual grounds
+   The phase and reference risers ran next to the virtual-ground risers, so each phase edge
+   coupled into vg. A grounded riser now stands between them.
+
+Hold gain 0.7% low after extraction
+   The middle channel adds about 109 fF of wiring capacitance in parallel with Cfs and Cff of each
+   side, and the a and s lines added only 92 to 95 fF to Cs, so Cs/(Cfs + Cff) came out at 0.993
+   and 0.994 instead of 1. The held samples lost 0.7% of their amplitude, and at the low
+   capacitance corners full-scale levels came close to the 10 mV held-against-applied limit.
+   The a and s lines of each side now run beside each other across the whole array, which gives
+   0.9992 and 1.0004.
+
 Logic
 -----
 
@@ -150,6 +171,19 @@ Start-up count held to the CM target
    final values, so a stage latched at a rail passed in one cycle. The count now also fails when
    the last held value is more than 10 mV from the applied input or the last common mode more
    than 10 mV from the references' mean, and the CMFB was mended (CMFB level sink in triode).
+
+Virtual grounds read inside the core
+   Once the core brought vgp and vgn out as ports, the step testbench still read them by their
+   names inside the core. ngspice keeps no such name for a port, so every step run gave no
+   figure. The testbench reads them at the ports.
+
+Faults planted in the schematic alone
+   The CMFB-sense fault changed only the opamp's connections in the schematic. With the core
+   simulated from its layout, signoff found that the extraction no longer matched the patched
+   schematic and gave no figure. Each circuit fault in the core now patches the layout script as
+   well. The Miller fault first drew a 20 um square capacitor, and the placement that follows
+   the capacitor's width then shorted xp to vss. The fault now keeps the width and draws a
+   quarter of the height.
 
 Switches and comparators
 ------------------------
