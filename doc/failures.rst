@@ -151,6 +151,25 @@ Start-up count held to the CM target
    the last held value is more than 10 mV from the applied input or the last common mode more
    than 10 mV from the references' mean, and the CMFB was mended (CMFB level sink in triode).
 
+Static states railed by mismatch
+   With mismatch the hold and residue states of the core testbench have no DC path that holds
+   their differential output, so an operating point put it at 1.2 to 1.7 V. The mismatch testbench
+   servos each output to a target through 1 Gohm from a copy low-passed at 1e9 s, which is open
+   in the AC runs, and takes offset and gains from the charge on vg.
+
+Bootstrap lost in operating points
+   At full-scale outputs the fixed bench boost level left the fb switches 35 mV of gate drive,
+   and at ss_cold one operating point found a residue input switch with its bootstrap collapsed.
+   The mismatch testbench ties the boost nodes and gates of the closed switches through 10 Mohm
+   to one supply above their output's level in each run, and fails a run with less than 1 V of
+   drive.
+
+Hold and residue on two draws
+   The hold and residue states are separate instances of the core with their own mismatch draws.
+   A residue gain taken as the ratio of the two states' charge per output volt mixed the
+   capacitors of two samples and spread over 0.07% at tt instead of 0.03%. The residue gain now
+   comes from the residue instance alone, with Cfs from a drive of its b plates.
+
 Switches and comparators
 ------------------------
 
