@@ -166,14 +166,21 @@ xhold vdda vddd 0 hop hon hold_state
 xres vdda vddd 0 rop ron residue_state
 
 * A closed bootstrapped switch keeps its gate one supply above its a side, held only by the
-* charge of its boost capacitor. An operating point has no such charge, so each boost node is
-* tied through 100 Mohm to a bench source at that level (a near 0.9 V). Leakage holds each
-* node 20 to 40 mV below the source, so the resistor is not larger. The path is noiseless and
-* opens above 10 kHz.
+* charge of its boost capacitor. An operating point has no such charge, and with the boost node
+* alone tied each switch also has a stable state with its gate low. Each boost node and gate is
+* therefore tied through 10 Mohm to a bench source at its closed level (a near 0.9 V), which
+* holds every switch on at 85 C despite junction leakage. The paths are noiseless and open above
+* a few kHz.
 vboost boost 0 {vdd + 0.9}
-rbhfp xhold.xsfbp.cp boost 100meg noisy=0
-rbhfn xhold.xsfbn.cp boost 100meg noisy=0
-rbhcp xhold.xscmp.cp boost 100meg noisy=0
-rbhcn xhold.xscmn.cp boost 100meg noisy=0
-rbrip xres.xsinp.cp boost 100meg noisy=0
-rbrin xres.xsinn.cp boost 100meg noisy=0
+rbhfp xhold.xsfbp.cp boost 10meg noisy=0
+rbhfn xhold.xsfbn.cp boost 10meg noisy=0
+rbhcp xhold.xscmp.cp boost 10meg noisy=0
+rbhcn xhold.xscmn.cp boost 10meg noisy=0
+rbrip xres.xsinp.cp boost 10meg noisy=0
+rbrin xres.xsinn.cp boost 10meg noisy=0
+rghfp xhold.xsfbp.g boost 10meg noisy=0
+rghfn xhold.xsfbn.g boost 10meg noisy=0
+rghcp xhold.xscmp.g boost 10meg noisy=0
+rghcn xhold.xscmn.g boost 10meg noisy=0
+rgrip xres.xsinp.g boost 10meg noisy=0
+rgrin xres.xsinn.g boost 10meg noisy=0

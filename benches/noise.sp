@@ -13,12 +13,24 @@ rnref nref 0 1k
 * reset state, for the virtual-ground capacitance; the first-stage short sits near 0.65 V
 xrst vdda vddd 0 top ton reset_state
 vboostx boostx 0 {vdd + 0.65}
-rbtfp xrst.xsfbp.cp boost 100meg noisy=0
-rbtfn xrst.xsfbn.cp boost 100meg noisy=0
-rbtcp xrst.xscmp.cp boost 100meg noisy=0
-rbtcn xrst.xscmn.cp boost 100meg noisy=0
-rbtpd xrst.xspd.cp boost 100meg noisy=0
-rbtx xrst.xsx.cp boostx 100meg noisy=0
+rbtfp xrst.xsfbp.cp boost 10meg noisy=0
+rbtfn xrst.xsfbn.cp boost 10meg noisy=0
+rbtcp xrst.xscmp.cp boost 10meg noisy=0
+rbtcn xrst.xscmn.cp boost 10meg noisy=0
+rgtfp xrst.xsfbp.g boost 10meg noisy=0
+rgtfn xrst.xsfbn.g boost 10meg noisy=0
+rgtcp xrst.xscmp.g boost 10meg noisy=0
+rgtcn xrst.xscmn.g boost 10meg noisy=0
+
+* tie both halves of the output and first-stage shorts
+rbtpa xrst.xspd.cpa boost 10meg noisy=0
+rbtpb xrst.xspd.cpb boost 10meg noisy=0
+rgtpa xrst.xspd.ga boost 10meg noisy=0
+rgtpb xrst.xspd.gb boost 10meg noisy=0
+rbtxa xrst.xsx.cpa boostx 10meg noisy=0
+rbtxb xrst.xsx.cpb boostx 10meg noisy=0
+rgtxa xrst.xsx.ga boostx 10meg noisy=0
+rgtxb xrst.xsx.gb boostx 10meg noisy=0
 
 .control
 set num_threads=1
