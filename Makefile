@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists rtl layout extract coupling picture check tone clean
+.PHONY: all netlists rtl layout extract coupling picture check tone crossed crossed-runs clean
 
 all: netlists rtl
 
@@ -67,6 +67,34 @@ tone: all
 	signoff sim signoff/smdac.toml tone --corner tt
 	cp build/signoff/smdac.sim.tone/spec/tone/tt/spectrum.png build/tone_spectrum.png
 	@echo "tone: spectrum in build/tone_spectrum.png"
+
+# crossed corners, outside CI
+# Each bench runs at each crossing in its own folder, so a run that fails leaves the others' figures.
+CROSSED_CONFIG := crossed/smdac_crossed.toml
+CROSSED_JOBS ?= 3
+
+# list the runs only when they are made, so other targets never read the crossings
+ifneq ($(filter crossed-runs,$(MAKECMDGOALS)),)
+CROSSED_BENCHES := $(shell python3 crossed/generate.py --list benches)
+CROSSED_CORNERS := $(shell python3 crossed/generate.py --list corners)
+CROSSED_RUNS := $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS),build/crossed/runs/$(bench).$(corner).log))
+endif
+
+crossed: all layout $(CROSSED_CONFIG)
+	rm -rf build/crossed
+	$(MAKE) --no-print-directory -k -j $(CROSSED_JOBS) crossed-runs
+	python3 -m nectar.crossed $(CROSSED_CONFIG) build/crossed/runs --out build/crossed/table.md
+
+crossed-runs: $(CROSSED_RUNS)
+
+crossed/smdac_crossed.toml crossed/smdac_crossed.limits.toml &: crossed/generate.py crossed/crossings.toml signoff/smdac.toml signoff/smdac.limits.toml
+	python3 crossed/generate.py
+
+# A failed run does not stop the others. The table marks its figures as missing and fails.
+build/crossed/runs/%.log:
+	@mkdir -p $(@D)
+	@echo "crossed: $(subst ., at ,$*)"
+	-signoff sim $(CROSSED_CONFIG) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) -j 1 --out build/crossed/runs/$* > $@ 2>&1
 
 # tests and sign-off
 check: all layout

@@ -198,3 +198,37 @@ Threshold search time
 On-resistance bench
    Forcing a current into an open switch drove its far side to 50 V. The bench now holds 10 mV
    across each closed switch.
+
+Crossed corners
+---------------
+
+Boost nodes of the loop and noise testbenches
+   The loop and noise testbenches tie each closed switch's boost node (cp) through 100 Mohm to a
+   bench source. At 85 C with fast NMOS, junction leakage holds these nodes 360 to 400 mV low,
+   past the testbench's 100 mV check, so ff_hot_1v71 and fs_hot_1v89 give no loop or noise figure.
+   A 10 Mohm tie holds the mean drop to 87 mV there, but it sent both input switches of the
+   residue state off at ss_cold. With no charge on the boost capacitor, a switch has a second DC
+   state (gate low, cp clamped to VDDA), and which state the operating point finds changes with
+   the tie value and the corner, whatever the value. The check reads only three of the tied nodes,
+   so a switch can sit off unseen. At ff_cold the hold-state CMFB sense switch (xscmp) is off with
+   100 Mohm, and pm_hold reads 72.0 deg against 69.7 deg with every switch on. Tying the gate (g)
+   of each switch as well as cp, both through 10 Mohm, put every tied switch on at the four locked
+   corners and the nine crossings in both testbenches, with at most 67 mV of drop at ff_hot_1v71.
+   The testbenches still tie cp alone through 100 Mohm.
+
+Output and first-stage shorts untied in the noise testbench
+   The reset state of the noise testbench ties xrst.xspd.cp and xrst.xsx.cp, but boot_pd and
+   boot_x are two half switches whose boost nodes are cpa and cpb, so both ties reach new
+   unconnected nodes. Those boost nodes float to wherever leakage takes them. At fs_cold_1v71 they
+   sat at 1.56 V, the first-stage short was only partly on, and the virtual-ground capacitance
+   read 77 pF, which gave 379 uV of noise. With cpa, cpb, ga and gb of both shorts tied, the same
+   corner gives 3.47 pF and 158 uV, and tt gives 180.2 uV against 182.8 uV.
+
+Held gain at low capacitors
+   At ss_hot_rc_low the step testbench counts three function errors. A +1 V input is held at
+   +0.990 V, beyond the 10 mV limit of the unity-gain check, and two residues of a +0.3 V input
+   lie 2.0 mV from 2 v_held - D Vref. The held value is small by 0.7 to 1.0% at full scale at
+   every crossing, and the capacitor corner sets most of it. At tt the largest error at full scale
+   is 7.4 mV with high resistors and capacitors, 7.8 mV with low resistors and high capacitors,
+   9.5 mV with high resistors and low capacitors and 9.7 mV with both low. The opamp's open-loop
+   gain is 71.8 dB at both passive corners, which accounts for under 1 mV.
