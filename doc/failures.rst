@@ -267,7 +267,7 @@ Boost nodes of the loop and noise testbenches
    100 Mohm, and pm_hold reads 72.0 deg against 69.7 deg with every switch on. Tying the gate (g)
    of each switch as well as cp, both through 10 Mohm, put every tied switch on at the four locked
    corners and the nine crossings in both testbenches, with at most 67 mV of drop at ff_hot_1v71.
-   The testbenches still tie cp alone through 100 Mohm.
+   Both testbenches now tie g and cp of every closed switch through 10 Mohm.
 
 Output and first-stage shorts untied in the noise testbench
    The reset state of the noise testbench ties xrst.xspd.cp and xrst.xsx.cp, but boot_pd and
@@ -284,4 +284,6 @@ Held gain at low capacitors
    every crossing, and the capacitor corner sets most of it. At tt the largest error at full scale
    is 7.4 mV with high resistors and capacitors, 7.8 mV with low resistors and high capacitors,
    9.5 mV with high resistors and low capacitors and 9.7 mV with both low. The opamp's open-loop
-   gain is 71.8 dB at both passive corners, which accounts for under 1 mV.
+   gain is 71.8 dB at both passive corners, which accounts for under 1 mV. The cause was the
+   wiring capacitance of Cs against that of Cfs and Cff (Hold gain 0.7% low after extraction),
+   and the layout now balances it.
