@@ -81,6 +81,27 @@ Memory of the previous residue
    outputs recovered through 870 ohm. The reset switch is now 16 um, the output short 30 um and
    the first-stage short 16 um, and the held samples match the input within 2 mV at tt.
 
+Residue error in proportion to the residue step
+   On the extracted core the tone testbench at tt gave residues up to 2.3 mV from
+   2v_held - D.Vref, about -2.2 mV for each volt between the held value and the residue. The
+   first-stage outputs move by that step divided by the output stage's gain, and with the virtual
+   ground isolated the move reaches it through the input pair's gate-drain capacitance and wiring
+   (about 75 fF) and through the first stage's gain of about 95. The output devices and their
+   replica went from L = 0.3 to 0.5 um at the same widths, which doubles the output stage's DC
+   gain (opamp gain 72 to 77 dB at tt) and brings the worst residue to 1.7 mV.
+
+First full-scale hold ringing at ss_cold
+   With the longer output channel, a 180 um output PMOS or a 1:9 replica made the first -FS hold
+   after a run of zero inputs ring at ss_cold, where the output near VDDA leaves the PMOS little
+   drain voltage. The hold had not settled at its end, and that residue missed by 2 to 9 mV. The
+   PMOS keeps 120 um with the replica at 1:10.
+
+Zero resistor against the reset of the Miller capacitors
+   A 360 ohm zero resistor won back 8 degrees of phase margin, but it doubled the time constant
+   with which the one-tick pd phase empties the Miller capacitors through the two shorts. The held
+   samples then carried 0.3 mV per volt of the previous residue and the tone SFDR fell from 82 to
+   70 dB at tt. The resistor stays at 180 ohm.
+
 Layout
 ------
 

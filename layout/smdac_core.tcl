@@ -21,8 +21,8 @@ set amp_cascode {w 5 l 0.3 nf 2 units 2}
 set amp_load {w 5 l 0.5 nf 2 units 2}
 set amp_control {w 4 l 1 nf 1 units 2}
 set amp_diode {w 3.7 l 0.5 nf 1 units 1}
-set amp_out_n {w 5 l 0.3 nf 2 units 10}
-set amp_out_p {w 10 l 0.3 nf 2 units 6}
+set amp_out_n {w 5 l 0.5 nf 2 units 10}
+set amp_out_p {w 10 l 0.5 nf 2 units 6}
 
 # opamp passives: Cc, Cls, Col, Rz, Rb, Rsn and Rsp, Rsd
 set amp_miller 40
@@ -36,7 +36,7 @@ set amp_diode_source {w 0.69 l 5.3}
 # bias: XMref, XMb1, XMb4 and XMb5; XMcr; XMrep; XMnc, XMb2 and XMnd; XMb3 and XMncr; XRnd
 set bias_mirror_p {w 4 l 1 nf 1}
 set bias_level_p {w 4.3 l 1 nf 1}
-set bias_replica {w 6 l 0.3 nf 2}
+set bias_replica {w 6 l 0.5 nf 2}
 set bias_mirror_n {w 1 l 1 nf 1}
 set bias_level_n {w 4 l 2 nf 2 units 2}
 set bias_degeneration {w 0.69 l 19.5}

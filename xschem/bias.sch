@@ -40,7 +40,7 @@ C {devices/lab_pin.sym} 1580 100 0 0 {name=l14 lab=vbm}
 C {devices/lab_pin.sym} 1620 130 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 1620 100 0 1 {name=l16 lab=vss}
 T {20 uA sink} 1660 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 100 0 0 {name=Mrep W=12 L=0.3 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2000 100 0 0 {name=Mrep W=12 L=0.5 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} 1180 400 0 0 {name=l42 lab=vbn}
 C {devices/lab_pin.sym} 1220 430 0 1 {name=l43 lab=ssd}
 C {devices/lab_pin.sym} 1220 400 0 1 {name=l44 lab=vss}
 T {load mirror diode} 1260 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=Monp W=100 L=0.3 nf=20 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=Monp W=100 L=0.5 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -93,8 +93,8 @@ C {devices/lab_pin.sym} 1620 370 0 1 {name=l45 lab=outp}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l46 lab=xp}
 C {devices/lab_pin.sym} 1620 430 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1620 400 0 1 {name=l48 lab=vss}
-T {output NMOS, wide to keep xp low} 1660 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=Mopp W=120 L=0.3 nf=12 mult=1
+T {output NMOS, L 0.5 for gain, wide to keep xp low} 1660 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=Mopp W=120 L=0.5 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 2020 370 0 1 {name=l49 lab=vdda}
 C {devices/lab_pin.sym} 1980 400 0 0 {name=l50 lab=gp}
 C {devices/lab_pin.sym} 2020 430 0 1 {name=l51 lab=outp}
 C {devices/lab_pin.sym} 2020 400 0 1 {name=l52 lab=vdda}
-T {output PMOS} 2060 440 0 0 0.2 0.2 {}
+T {output PMOS, L 0.5 for gain, 10x replica} 2060 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 400 0 0 {name=Ccp model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 370 0 1 {name=l53 lab=zp}
 C {devices/lab_pin.sym} 2400 430 0 1 {name=l54 lab=outp}
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} 400 670 0 1 {name=l60 lab=vbo}
 C {devices/lab_pin.sym} 400 730 0 1 {name=l61 lab=gp}
 C {devices/lab_pin.sym} 380 700 0 0 {name=l62 lab=vss}
 T {gate bias, tau about 0.1 us for start-up} 460 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=Monn W=100 L=0.3 nf=20 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=Monn W=100 L=0.5 nf=20 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -129,8 +129,8 @@ C {devices/lab_pin.sym} 820 670 0 1 {name=l63 lab=outn}
 C {devices/lab_pin.sym} 780 700 0 0 {name=l64 lab=xn}
 C {devices/lab_pin.sym} 820 730 0 1 {name=l65 lab=vss}
 C {devices/lab_pin.sym} 820 700 0 1 {name=l66 lab=vss}
-T {output NMOS, wide to keep xn low} 860 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 700 0 0 {name=Mopn W=120 L=0.3 nf=12 mult=1
+T {output NMOS, L 0.5 for gain, wide to keep xn low} 860 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 700 0 0 {name=Mopn W=120 L=0.5 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -138,7 +138,7 @@ C {devices/lab_pin.sym} 1220 670 0 1 {name=l67 lab=vdda}
 C {devices/lab_pin.sym} 1180 700 0 0 {name=l68 lab=gn}
 C {devices/lab_pin.sym} 1220 730 0 1 {name=l69 lab=outn}
 C {devices/lab_pin.sym} 1220 700 0 1 {name=l70 lab=vdda}
-T {output PMOS} 1260 740 0 0 0.2 0.2 {}
+T {output PMOS, L 0.5 for gain, 10x replica} 1260 740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 700 0 0 {name=Ccn model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 670 0 1 {name=l71 lab=zn}
 C {devices/lab_pin.sym} 1600 730 0 1 {name=l72 lab=outn}
