@@ -41,81 +41,193 @@ clk 160 MHz --> [phase_gen.sv in d_cosim] --> psa psap dac_p dac_z dac_n pd fb p
 The references, bias and VDDA must rise together at power-up. With the references up and VDDA
 at 0 V, the wells of the PMOS reference switches clamp vrefp and feed current into VDDA.
 
+## Layout
+
+The core (opamp, CMFB, bias, capacitor array and stage switches) is drawn by one Magic Tcl
+script, `layout/smdac_core.tcl`, from the kit's device generators. `make layout` draws it into
+`build/layout/smdac_core.gds` and extracts it with `layout/extract.tcl` (coupling capacitance, no
+resistance) into `build/layout/smdac_core.spice`. The bootstrapped switches, the comparators and
+the phase drivers stay schematic.
+
+![Drawn core](doc/smdac_core_layout.png)
+
+The capacitor array holds the 0.5 pF units of Cs, Cfs and Cff of both sides on one common
+centroid, four rows of four between rows and columns of dummies. The a plates leave on the left
+and never run beside vg, Cfs or Cff, and the a and s lines of each side run beside each other
+across the array, so Cs gains the same wiring capacitance as Cfs and Cff. The input pair is
+common-centroid, and the loads, cascodes and output devices are placed ABBA by side with
+dummies at the row ends. The opamp inputs and the CMFB control are pins of their own beside the
+nets that drive them (vgp and opinn, vgn and opinp, cmc and opcmc), joined in `spice/smdac.spice`,
+so the loop and noise testbenches can break both loops on the extracted core.
+
+| Check | Result | Run |
+|---|---|---|
+| DRC (Magic, kit rules) | 0 errors | `signoff run signoff/smdac_core.toml` in CI |
+| LVS (netgen) | match | same |
+| Extraction | C only, each device's units merged | same |
+| Coupling from ap or an to vgp or vgn | 0.000 fF, at most 0.3 fF | `python3 -m nectar.coupling` in CI |
+| Cs / (Cfs + Cff), extracted capacitances at typical | 0.9992 (p), 1.0004 (n) | hand count of `build/layout/smdac_core.spice` |
+| Cfs / Cff, same | 0.9996 (p), 0.9997 (n) | same |
+
+`signoff/smdac_core.toml` holds the drawn core to DRC, LVS and extraction, and to its one row,
+pm_hold. signoff refuses that row in a configuration of kind analog while the loop testbench holds
+cells with no layout, and the loop testbench needs the bootstrapped switches. The row is
+therefore listed in `signoff/pending` with a reason that starts with "tool:", and pm_hold on the
+extracted core is judged in `signoff/smdac.toml`, where every row runs on the extracted core.
+
 ## Results
 
-Every figure below is from the schematic: the xschem netlists of the leaf cells with their
-estimated wire loads, simulated in ngspice 45 with the kit's models by
-`signoff run signoff/smdac.toml` in the CI run of this design on 8 cores. No layout is drawn
-yet, so no figure is extracted, and the real-number model is not built, so no figure comes from
-a model. The transient benches
-run with reltol = 1e-3; on the step bench at tt this agrees with reltol = 1e-4 within 0.1 mV on
-held values and 0.2 mV on residues.
+Every figure below comes from the CI run `signoff run signoff/smdac.toml` of this design on 8
+cores (ngspice 45, the kit's models). The core is simulated from its extracted netlist; the
+bootstrapped switches, comparators and phase drivers from their xschem netlists with estimated
+wire loads. signoff labels such a run "schematic", because part of it is. No figure comes from a
+model yet. The transient testbenches run with reltol = 1e-3 and xtrtol = 3, which holds every
+figure within 0.05 mV of a reltol = 1e-4 run at ss_cold.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| Held-output settling error after a full-scale step (mV) | at most 1.0 | 0.24 | 0.14 | 0.18 | 0.29 |
-| Hold-phase SFDR, -1 dBFS at 9.21875 MHz (dB) | at least 64 (70 stretch at tt) | 81.5 | 80.5 | 75.4 | 83.8 |
-| SNDR of the same 64 held samples (dB) | | 76.2 | 76.3 | 65.6 | 73.9 |
-| Function errors, tone record | 0 at tt | 0 | 0 | 0 | 0 |
-| Function errors, level and step sequence (all three codes seen) | 0 | 0 | 0 | 0 | 0 |
-| Input-referred noise, estimate (uV rms) | at most 220 (150 stretch) | 201 | 211 | 168 | 185 |
+| Held-output settling error after a full-scale step (mV) | at most 1.0 | 0.17 | 0.17 | 0.15 | 0.17 |
+| Hold-phase SFDR, -1 dBFS at 9.21875 MHz (dB) | at least 64 (70 stretch at tt) | 81.6 | 69.5 | 78.9 | 85.8 |
+| Function errors, tone record | 0 at tt | 0 |  |  |  |
+| Function errors, level and step sequence (all three codes seen) | 0 | 0 | 1 | 0 | 0 |
+| Input-referred noise, estimate (uV rms) | at most 220 (150 stretch) | 183 | 193 | 155 | 168 |
 | Threshold error, worst of 30 mismatch samples (mV) | at most 50 | 19.0 | 17.1 | 17.1 | 24.9 |
-| Phase margin, hold loop (deg) | at least 60 | 75.2 | 76.4 | 77.4 | 73.4 |
-| Phase margin, residue loop (deg) | at least 60 | 76.6 | 77.2 | 78.0 | 75.7 |
-| Phase margin, CMFB loop (deg) | at least 50 | 67.9 | 69.5 | 68.8 | 66.1 |
-| Sign of the DC common-mode loop gain | negative | -1 | -1 | -1 | -1 |
-| VDDA power at 10 MS/s (mW) | at most 4.5 at tt | 2.29 | 2.07 | 3.32 | 2.91 |
-| Start-up, sample periods after the ramp | at most 20 | 3 | 2 | 6 | 4 |
-| Input switch on-resistance over 0.4 to 1.4 V (ohm) | at most 40 (own row) | 25 | 34 | 25 | 16 |
+| Phase margin, hold loop (deg) | at least 60 | 66.1 | 67.5 | 67.7 | 64.3 |
+| Phase margin, residue loop (deg) | at least 60 | 69.2 | 69.9 | 70.1 | 68.2 |
+| Phase margin, CMFB loop (deg) | at least 50 | 63.1 | 64.5 | 65.3 | 61.6 |
+| DC common-mode loop negative (1) | 1 | 1 | 1 | 1 | 1 |
+| VDDA power at 10 MS/s (mW) | at most 4.5 at tt | 1.79 |  |  |  |
+| Start-up, sample periods after the ramp | at most 20 | 4 | 4 | 5 | 5 |
+| Output common mode after start-up, from the references' mean (mV) | -10 to 10 (own row) | 1.8 | -3.6 | -2.4 | 6.1 |
+| Input switch on-resistance over 0.4 to 1.4 V (ohm) | at most 40 (own row) | 25 | 34 | 25 | 15 |
+| Largest bootstrapped-switch device voltage (V) | at most 1.95 (own row) | 1.845 | 1.763 | 1.787 | 1.937 |
+| Sampling-edge deviation from the grid, step (ps rms) | at most 1 (own row) | 0.0002 | 0.0004 | 0.0001 | 0.0004 |
+| Sampling-edge deviation from the grid, tone (ps rms) | at most 1 (own row) | 0.0009 | 0.0008 | 0.0012 | 0.0006 |
+| DAC release after the next stage samples, worst (ns) | at least 1 (own row) | 3.09 | 3.07 | 3.09 | 3.10 |
+| Lowest virtual ground after five periods (V) | at least -0.3 (own row) | -0.083 | -0.076 | -0.077 | -0.088 |
 
-Every row of the specification on transistors is met at every corner, except the noise stretch
-goal of 150 uV, which is missed at every corner. The rows of the model, the logic bench and the
-OpenROAD flow are not built yet and stand in `signoff/pending`.
+Every transistor row of the specification is met at every corner on the extracted core except
+two. The step testbench counts one function error at ss_hot: the first -FS residue after a run
+of zero inputs lies 2.4 mV from 2 v_held - D Vref, against 2 mV, with the outputs at the ends of
+their swing. That row is listed in `signoff/pending` with the attempts made, so this CI run ended
+`SIGNOFF FAIL` before the pending entry was added. The noise stretch goal of 150 uV is missed at
+every corner. The rows of the model, the logic bench and the OpenROAD flow
+are not built yet and stand in `signoff/pending`.
 
-The held-output settling figure comes from the step bench, whose level sequence covers all three
-codes. The SFDR, power and function figures of the tone bench come from 64 held samples of a
--1 dBFS tone at 9.21875 MHz (59 cycles in 64 samples), after 10 sample periods to settle, with
-the phase generator in the loop. Its spectrum at tt is shown below (written by
-`python3 -m nectar.tone` in the same run).
+The settling figure comes from the step testbench, whose level sequence covers all three codes
+and holds a fixed value while the next input steps from -FS to +FS. The SFDR, power and function
+figures of the tone testbench come from 64 held samples of a -1 dBFS tone at 9.21875 MHz (59
+cycles in 64 samples), after 10 sample periods to settle, with the phase generator in the loop.
+Each residue is judged when the next stage's track switch opens. Its spectrum at tt is shown
+below (written by `python3 -m nectar.tone` in the same run).
 
 ![Spectrum of the held samples at tt](doc/tone_spectrum_tt.png)
 
-The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench
-runs .noise from 1 kHz to 10 GHz on the core held in its hold and residue states and adds the
-kT/C terms of sampling and of the virtual-ground reset.
+The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise testbench
+runs .noise from 1 kHz to 10 GHz on the core held in its hold and residue states, and adds the
+kT/C terms of sampling and of the virtual-ground reset with the virtual-ground capacitance read
+from the circuit.
 
-The output common mode settles +1.3, -11.0, -9.7 and +7.2 mV from the mean of the references at tt, ss_hot,
-ss_cold and ff_cold (startup bench). The CMFB is designed for 10 mV, so ss_hot misses that
-target, as listed in `signoff/pending`.
+### Mismatch
+
+The mismatch testbench holds the core in its hold and residue states and servos each output to
++1 V and -1 V in two operating points. A 1 kHz AC run with charge injected into vg gives each
+state's charge per output volt, and drives of the a and b plates give Cs and Cfs as built.
+Charge injection is not included. Each row is judged over 30 fixed-seed samples at every corner,
+on the extracted core.
+
+| Figure, 30 samples (range) | Own limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Held offset (mV) | -10 to 10 | -4.72 to 4.66 | -4.82 to 4.43 | -4.43 to 4.45 | -4.59 to 4.91 |
+| Hold gain error (%) | -1 to 1 | -0.123 to -0.0713 | -0.134 to -0.0836 | -0.105 to -0.0532 | -0.125 to -0.0726 |
+| Residue gain error against 2 (%) | -0.19 to 0.19 | -0.103 to -0.0649 | -0.114 to -0.0785 | -0.0841 to -0.0466 | -0.104 to -0.0653 |
+| Output common-mode offset (mV) | -20 to 20 | -16 to 13.9 | -17.8 to 12 | -19.3 to 9.73 | -12.6 to 17.6 |
+
+## Crossed corners
+
+`make crossed` runs the step, startup, threshold, noise, loop, stress and ron testbenches at nine
+crossings of the specified process, supply, temperature and passive ranges that the four
+sign-off corners leave out. CI does not run them. The configuration in `crossed/` is generated
+from `signoff/smdac.toml` and its limits by `crossed/generate.py`, and the table is written to
+`build/crossed/table.md`. The table below was written by `python3 -m nectar.crossed` from runs
+made by the rules of `make crossed`, four at a time, with the core extracted.
+
+| Figure | Limit | ff_hot_1v71 | sf_cold_1v71 | fs_cold_1v71 | sf_hot_1v89 | fs_hot_1v89 | tt_rc_high | tt_rc_low | ss_hot_rc_low | ff_cold_rc_high |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Held-output settling error at the end of the hold phase after a full-scale step, differential | at most 1 mV | 0.2325 | 0.1618 | 0.1649 | 0.1933 | 0.1956 | 0.1692 | 0.1594 | 0.1684 | 0.1779 |
+| Input-referred noise, differential rms, estimate from .noise plus kT/C | at most 220 uV | 200.1 | 160.7 | 161 | 200.3 | 200.3 | 176.1 | 192.7 | 211.3 | 154 |
+| Input-referred noise, stretch goal | at most 150 uV (stretch) | **200.1 missed** | **160.7 missed** | **161 missed** | **200.3 missed** | **200.3 missed** | **176.1 missed** | **192.7 missed** | **211.3 missed** | **154 missed** |
+| Untrimmed sub-ADC threshold error against +-250 mV, fixed-seed mismatch, worst of 30 samples | at most 50 mV | 19.04 | 23.93 | 16.11 | 17.09 | 31.74 | 16.11 | 24.9 | 23.93 | 15.14 |
+| Phase margin of the hold loop | at least 60 deg | 66.07 | 65.65 | 65.75 | 66.4 | 66.42 | 68.13 | 64.05 | 63.68 | 68.89 |
+| Phase margin of the residue loop | at least 60 deg | 69.24 | 68.69 | 68.74 | 69.39 | 69.87 | 70.73 | 67.91 | 67.32 | 71.41 |
+| Phase margin of the common-mode feedback loop | at least 50 deg | 62.72 | 63.57 | 62.99 | 63.24 | 62.73 | 64.9 | 61.27 | 61.03 | 65.6 |
+| Samples of the level and step sequence with a wrong code or a residue more than 2 mV from 2 v_held - D Vref | at most 0 | 0 | 0 | 0 | 0 | 0 | **1 missed** | 0 | 0 | 0 |
+| Sample periods after the supply and reference ramp until the held output and output common mode settle | at most 20 cycles | 4 | 5 | 2 | 5 | 5 | 4 | 5 | 4 | 5 |
+| Input bootstrapped switch on-resistance over 0.4 to 1.4 V | at most 40 ohm | 29.77 | 20.25 | 23.06 | 25.65 | 28.48 | 24.57 | 25.48 | 35.69 | 15.04 |
+| DC common-mode loop negative in the hold and residue states (1), else 0 | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| Rms deviation of the falling psap edges (logic and switch gate) from a 100 ns grid, step bench | at most 1 ps | 0.0002 | 0.0001 | 0.0002 | 0.0002 | 0.0005 | 0.0002 | 0.0002 | 0.0004 | 0.0001 |
+| Time from the next stage's track switch opening to the first DAC switch release, worst sample | at least 1 ns | 3.095 | 3.098 | 3.086 | 3.094 | 3.091 | 3.097 | 3.092 | 3.07 | 3.102 |
+| Lowest virtual-ground voltage, both sides, after the first five sample periods | at least -0.3 V | -0.0846 | -0.0745 | -0.0732 | -0.1008 | -0.1031 | -0.0967 | -0.0702 | -0.0596 | -0.1327 |
+| Output common mode after start-up, less the mean of the references | -10 to 10 mV | 3.845 | 0.084 | 1.717 | 1.748 | 5.486 | 2.229 | 1.09 | -4.56 | 7.098 |
+| Largest gate-source, gate-drain or drain-source voltage of any bootstrapped switch device, the 1.8 V devices' model range | at most 1.95 V | 1.761 | 1.765 | 1.767 | 1.934 | 1.943 | 1.843 | 1.848 | 1.796 | 1.932 |
+
+| Crossing | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| ff_hot_1v71 | ff | 1.71 | 85 | nominal |
+| sf_cold_1v71 | sf | 1.71 | -40 | nominal |
+| fs_cold_1v71 | fs | 1.71 | -40 | nominal |
+| sf_hot_1v89 | sf | 1.89 | 85 | nominal |
+| fs_hot_1v89 | fs | 1.89 | 85 | nominal |
+| tt_rc_high | tt | 1.8 | 27 | high, high |
+| tt_rc_low | tt | 1.8 | 27 | low, low |
+| ss_hot_rc_low | ss | 1.71 | 85 | low, low |
+| ff_cold_rc_high | ff | 1.89 | -40 | high, high |
+
+The step, startup, loop and noise figures come from runs of this design. The threshold, stress
+and ron testbenches hold none of the core, so their figures come from the first crossed run,
+before the last layout and opamp changes. That first run found three faults: the loop and noise testbenches gave no figure at three
+hot crossings because their boost-node ties let a closed switch fall into its off state, the
+noise testbench left the halves of the two shorts untied (379 uV at fs_cold_1v71), and the hold
+gain was 0.7 to 1.0% low from the layout's wiring capacitance, which gave three function errors at
+ss_hot_rc_low. All three are mended. The one miss left is the function error at tt_rc_high, the
+same -FS residue as at ss_hot, listed in `signoff/pending`.
 
 ## Simulation time
 
-CPU minutes of one run on one core, read from the process table every 10 s during a CI run in
-which up to ten simulations shared eight cores:
+CPU minutes of each testbench in the CI run above, one thread each, read from the process table
+every 3 s while up to eight runs shared eight cores (with other work on the machine, so wall time
+is longer than alone):
 
-| Bench | tt | ss_hot | ss_cold | ff_cold | Budget of the architecture |
+| Testbench | tt | ss_hot | ss_cold | ff_cold | All corners |
 |---|---|---|---|---|---|
-| tone | 25.2 | 25.0 | 27.4 | 28.1 | 12 |
-| step | 11.1 | 11.3 | 12.8 | 13.1 | 6 (two runs of 3) |
-| startup | 8.4 | 8.5 | 8.7 | 8.8 | 4 |
-| threshold, 30 samples | 5.8 | 6.3 | 6.8 | 9.4 | 9 |
-| loop, noise and ron | under 1 | under 1 | under 1 | under 1 | 4 |
+| tone | 12.7 | 12.6 | 12.9 | 13.5 | 51.8 |
+| threshold, 30 samples | 4.5 | 8.2 | 6.8 | 8.9 | 28.4 |
+| step | 5.3 | 5.3 | 5.5 | 5.6 | 21.7 |
+| startup | 5.1 | 4.9 | 5.0 | 5.2 | 20.2 |
+| mismatch, 30 samples | 5.1 | 3.0 | 4.5 | 6.4 | 18.9 |
+| stress | 1.0 | 0.9 | 1.0 | 1.0 | 4.0 |
+| loop | 0.5 | 0.5 | 0.5 | 0.9 | 2.3 |
+| noise | 0.3 | 0.3 | 0.5 | 0.7 | 1.8 |
+| ron | under 0.1 | under 0.1 | under 0.1 | under 0.1 | 0.1 |
+| planted faults (loop testbench at four corners, three faults) | | | | | 5.5 |
+| pytest and measurement scripts | | | | | 1.2 |
 
-The tone, step and startup benches exceed their budgets by two to three times. Each time step
-of the whole stage costs about 15 ms, because its 470 transistors use the kit's BSIM4 models,
-and the 160 MHz clock and every phase edge force short steps, so a run takes 11 to 12 time points
-per nanosecond. The step bench holds both settling runs and the level sequence in one
-transient of 3.8 us. A whole CI run on 8 cores takes 34 minutes of wall time and 228 CPU minutes,
-with tone at the slow corners on its critical path.
+`time .ci/run` gave 161.6 CPU minutes (159.5 user, 2.1 system) and 43 minutes of wall time for
+the builds, pytest and `signoff run signoff/smdac.toml`. The run of `signoff/smdac_core.toml`
+(DRC, LVS, extraction and the loop testbench at four corners) adds about 5 CPU minutes. CI
+therefore takes about 167 CPU minutes, over the budget of 150. The excess comes from the tone
+testbench, which needs 7.5 us of the whole stage at every corner at about 12 time points a
+nanosecond, and from the two 30-sample testbenches, whose operating points need gmin stepping.
+On a 2-core machine the run takes about 85 minutes.
 
-`signoff run --release` also plants the crossed-input-plate fault, which reruns the step bench
-at every corner and adds about 12 minutes.
+`signoff run --release` also plants the crossed-input-plate fault, which reruns the step
+testbench at every corner and adds about 22 CPU minutes.
 
 ## Departures from the architecture
 
 The stage follows the architecture document, *SMDAC front end: architecture*, in its blocks,
-phase table and budgets, with these changes,
-each found by simulation and described in the design failure notes:
+phase table and budgets, with these changes, each found by simulation and described in the
+design failure notes:
 
 - The opamp's first stage has no PMOS cascode. With its gate at ground, a PMOS cascode held the
   input pair's drain near 1 V, so the pair was in triode at the 0.2 V input common mode of the
@@ -129,19 +241,26 @@ each found by simulation and described in the design failure notes:
 - ph_s opens on the falling clock edge in tick 14, half a tick before ph, because a flip-flop that
   closes on a falling edge cannot open on a rising one. The top plate is then isolated before the
   input plates are released.
+- The DAC selects clear on the falling clock edge in tick 6, about 3.1 ns after the next stage's
+  track switch opens, instead of on the edge that ends psa.
+- Each bootstrapped switch keeps its gate-discharge path on the bottom plate, so no device sees
+  more than 1.95 V, and the output and first-stage shorts are two halves, each boosted from its
+  own side. The five switch sizes are one parametrised schematic.
+- Cc is 3.2 pF, and a 1.5 pF capacitor from each output to ground limits the output stage's
+  noise bandwidth.
 - During reset every phase is low, so the operating point at the start of a testbench has no
   closed loop. The first sample periods are spent settling, and the testbenches do not judge them.
 
-These changes have not had the independent review that the architecture had. That review is listed in
-`signoff/pending`.
+The first four changes were reviewed with the first whole stage (the design review's section
+"Review of the built stage"); the others are that review's fixes.
 
 ## Getting started
 
-You need ngspice 45 (with XSPICE and Verilator through `ngspice vlnggen`), xschem, the sky130A
-PDK under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`, and the project's
-sign-off command `signoff`, which judges every bench against the limits of the specification.
-Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
-that failed is listed in `signoff/pending`.
+You need ngspice 45 (with XSPICE and Verilator through `ngspice vlnggen`), xschem, Magic and
+netgen, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`,
+and the project's sign-off command `signoff`, which judges every testbench against the limits of
+the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed is listed in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -150,26 +269,31 @@ make tone      # coherent tone at typical: prints SFDR and writes build/tone_spe
 .ci/run        # installs the Python packages, then runs make check
 ```
 
-`make check` is the test command. It builds the xschem netlists and the Verilator library of the
-phase generator into `build/`, runs the pytest tests of the measurement code, runs
-`signoff run signoff/smdac.toml`, and prints `signoff/pending`. It fails on `SIGNOFF FAIL` or
-`SIGNOFF ERROR`.
+`make check` is the test command. It builds the xschem netlists, the Verilator library of the
+phase generator and the drawn and extracted core into `build/`, runs the pytest tests of the
+measurement code and the coupling check on the extracted core, runs `signoff run` on
+`signoff/smdac.toml` and `signoff/smdac_core.toml`, and prints `signoff/pending`. It fails on
+`SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
-While designing, run one bench at one corner:
+While designing, run one testbench at one corner:
 
 ```
 signoff sim signoff/smdac.toml step --corner tt
 ```
+
+`make picture` redraws the layout picture, and `make crossed` runs the crossed corners.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics |
-| spice/ | smdac_core.spice (the part to be drawn), sub_adc.spice, smdac.spice, phase_gen.spice |
+| spice/ | smdac_core.spice (the drawn core), sub_adc.spice, smdac.spice, phase_gen.spice |
+| layout/ | Magic scripts that draw and extract the core, and the layout picture script |
 | rtl/ | phase generator and its d_cosim wrapper |
 | benches/ | ngspice testbenches |
-| nectar/ | measurement code (SFDR, settling, function errors) |
-| tests/ | pytest tests of the measurement code |
-| signoff/ | sign-off configuration, the copy of the locked limits, the pending list |
-| doc/ | design review table and design failure notes |
+| nectar/ | measurement code (SFDR, settling, function errors, coupling, crossed-corner table) |
+| tests/ | pytest tests of the measurement code, own cases and planted faults |
+| signoff/ | sign-off configurations, the copies of the locked limits, the pending list |
+| crossed/ | crossed-corner configuration and its generator |
+| doc/ | design review table, design failure notes and pictures |
