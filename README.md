@@ -214,8 +214,9 @@ is longer than alone):
 
 `time .ci/run` gave 161.6 CPU minutes (159.5 user, 2.1 system) and 43 minutes of wall time for
 the builds, pytest and `signoff run signoff/smdac.toml`. The run of `signoff/smdac_core.toml`
-(DRC, LVS, extraction and the loop testbench at four corners) adds about 5 CPU minutes. CI
-therefore takes about 167 CPU minutes, over the budget of 150. The excess comes from the tone
+(DRC, LVS, extraction, the loop testbench at four corners and the layout fault) took 2.1 CPU
+minutes and ended `SIGNOFF OPEN`. CI therefore takes about 164 CPU minutes, over the budget of
+150. The excess comes from the tone
 testbench, which needs 7.5 us of the whole stage at every corner at about 12 time points a
 nanosecond, and from the two 30-sample testbenches, whose operating points need gmin stepping.
 On a 2-core machine the run takes about 85 minutes.
