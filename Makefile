@@ -7,9 +7,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists rtl layout extract coupling picture check tone crossed crossed-runs clean
+.PHONY: all netlists rtl model layout extract coupling picture plots schematic-check schematic-pictures check tone logic flow crossed crossed-runs clean
 
-all: netlists rtl
+all: netlists rtl model
 
 # leaf netlists
 netlists: $(NETLISTS)
@@ -18,6 +18,19 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
 	@test -s $@
+
+# the switch wrappers carry the switch's own netlist
+$(filter-out build/xschem/boot_switch.spice,$(filter build/xschem/boot_%.spice,$(NETLISTS))): xschem/boot_switch.sch xschem/boot_switch.sym
+
+# drawn leaves against the netlists of their label-only drawing
+schematic-check: netlists
+	python3 -m nectar.schematics $(LEAVES)
+
+# schematic pictures, from xschem's SVG export
+schematic-pictures: doc/opamp_schematic.png doc/boot_switch_schematic.png
+
+doc/%_schematic.png: xschem/%.sch xschem/plot.py
+	python3 xschem/plot.py $< $@
 
 # phase generator library
 rtl: build/phase_gen_cosim.so
@@ -28,6 +41,17 @@ build/phase_gen_cosim.so: rtl/phase_gen_cosim.v rtl/phase_gen.sv
 	rm -rf build/phase_gen_cosim_obj_dir $@
 	cd build && ngspice vlnggen ../rtl/phase_gen_cosim.v ../rtl/phase_gen.sv > vlnggen.log 2>&1 || (cat vlnggen.log && false)
 	@test -s $@ || (cat build/vlnggen.log && false)
+
+# stage model testbench, with the phase generator
+MODEL_SOURCES := model/model_bench.sv model/smdac_model.sv rtl/phase_gen.sv
+
+model: build/model/Vmodel_bench
+
+build/model/Vmodel_bench: $(MODEL_SOURCES)
+	@mkdir -p build
+	rm -rf build/model
+	verilator --binary --timing -Wno-fatal --Mdir build/model --top-module model_bench -CFLAGS -O1 $(MODEL_SOURCES) > build/model.log 2>&1 || (cat build/model.log && false)
+	@test -x $@ || (cat build/model.log && false)
 
 # core layout, drawn by Magic from its script
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -62,11 +86,25 @@ picture: doc/smdac_core_layout.png
 doc/smdac_core_layout.png: build/layout/smdac_core.gds layout/plot.py
 	$(LAYOUT_PYTHON) layout/plot.py $< $@
 
+# datasheet plots from a sign-off run of signoff/smdac.toml
+PLOT_RUN ?= build/signoff/smdac
+
+plots: picture
+	python3 -m nectar.datasheet $(PLOT_RUN) --out doc
+
 # coherent tone at typical
 tone: all
 	signoff sim signoff/smdac.toml tone --corner tt
 	cp build/signoff/smdac.sim.tone/spec/tone/tt/spectrum.png build/tone_spectrum.png
 	@echo "tone: spectrum in build/tone_spectrum.png"
+
+# phase generator testbench with the stage model, and the reset test
+logic:
+	python3 -m nectar.logic
+
+# phase generator through the OpenROAD flow, timed at the slow and fast corners
+flow:
+	python3 -m nectar.flow
 
 # crossed corners, outside CI
 # Each bench runs at each crossing in its own folder, so a run that fails leaves the others' figures.

@@ -58,13 +58,14 @@ bvinn vinn_src 0 v = 0.9 - 0.5 * v(vd)
 vclken clk_en 0 pwl(0 1 {tq+2679n} 1 {tq+2679.1n} 0 {tq+2979n} 0 {tq+2979.1n} 1
 + {tq+3279n} 1 {tq+3279.1n} 0 {tq+3579n} 0 {tq+3579.1n} 1)
 
-* KLU, and trtol = 3 in place of the 1 that ngspice forces while XSPICE devices are present.
-* This holds the held values and residues within 0.05 mV of a reltol = 1e-4 run at ss_cold.
-* The clock crossings keep the logic's edge times exact.
+* KLU, and ngspice's usual trtol of 7 in place of the 1 that it forces while XSPICE devices are
+* present. Against trtol = 3 (itself within 0.05 mV of a reltol = 1e-4 run at ss_cold) this moved
+* the settling error by 0.004 mV at tt and 0.0002 mV at ss_hot, kept the function errors and took
+* 40% less time. The clock crossings keep the logic's edge times exact.
 .options klu
 
 .control
-set xtrtol=3
+set xtrtol=7
 save v(voutp) v(voutn) v(vrefp) v(vrefn) v(ph) v(psa) v(psap) v(code1) v(code0) v(vinp_src) v(vinn_src) v(xdut.psap_g) v(xload.track_g) v(xdut.dac_p_g) v(xdut.dac_z_g) v(xdut.dac_n_g) v(xdut.dac_p_gb) v(xdut.dac_n_gb) v(xdut.vgp) v(xdut.vgn)
 tran 1n 3.68u
 set wr_singlescale

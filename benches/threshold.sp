@@ -44,9 +44,10 @@ xsub_adc voutp voutn vrefp vrefn vcmi pd pd_b ph ph_b strobe ibias comp_p comp_n
 set failed = 0
 save comp_p comp_n vdda
 
-* Bisect each threshold within 62.5 mV of its nominal value, 7 steps to 1 mV. For a threshold
-* inside the window these are the last 7 steps of a 9-step search over half the full scale. A
-* threshold outside it never trips both ways, which fails the run.
+* Bisect each threshold within 62.5 mV of its nominal value, 5 steps to a 3.9 mV bracket. For a
+* threshold inside the window these are the last 5 steps of a 7-step search over half the full
+* scale. A threshold outside it never trips both ways, which fails the run. The error is taken at
+* the bracket's end farther from nominal, so it is never read low.
 foreach sign 1 -1
   let low = $sign / 4 - 0.0625
   let high = $sign / 4 + 0.0625
@@ -55,7 +56,7 @@ foreach sign 1 -1
   set seen_one = 0
   set seen_zero = 0
   set count = 0
-  while $count < 7
+  while $count < 5
     let middle = ($low + $high) / 2
     let plus = 0.9 + middle / 2
     let minus = 0.9 - middle / 2
@@ -108,19 +109,25 @@ foreach sign 1 -1
     set failed = 1
   end
   let found = 500 * ($low + $high)
+  let bound = abs(1000 * $low - 250 * $sign)
+  if abs(1000 * $high - 250 * $sign) > bound
+    let bound = abs(1000 * $high - 250 * $sign)
+  end
   if $sign > 0
     set threshold_p = "$&found"
+    set bound_p = "$&bound"
   else
     set threshold_n = "$&found"
+    set bound_n = "$&bound"
   end
 end
 
 if $failed = 0
   let threshold_p_mv = $threshold_p
   let threshold_n_mv = $threshold_n
-  let threshold_error_mv = abs(threshold_p_mv - 250)
-  if abs(threshold_n_mv + 250) > threshold_error_mv
-    let threshold_error_mv = abs(threshold_n_mv + 250)
+  let threshold_error_mv = $bound_p
+  if $bound_n > threshold_error_mv
+    let threshold_error_mv = $bound_n
   end
   print threshold_p_mv threshold_n_mv threshold_error_mv
 end

@@ -18,14 +18,16 @@ vclken clk_en 0 1
 vinp vinp_src 0 sin(0.9 0.445625 9.21875meg 0 0 0)
 vinn vinn_src 0 sin(0.9 -0.445625 9.21875meg 0 0 0)
 
-* KLU, and trtol = 3 in place of the 1 that ngspice forces while XSPICE devices are present.
-* At ss_cold this reads SFDR and SNDR within 0.1 dB of a reltol = 1e-4 run, and the held values
-* within 0.03 mV of it once a common sampling delay of 5 ps is taken out.
+* KLU, and ngspice's usual trtol of 7 in place of the 1 that it forces while XSPICE devices are
+* present. Against trtol = 3 (itself within 0.1 dB of a reltol = 1e-4 run at ss_cold) the held
+* values agree within 0.03 mV and the residues less twice the held values within 0.03 mV, at tt
+* and ss_cold, once a common sampling delay of 17 to 21 ps is taken out. SFDR moved by 0.1 dB at
+* tt and 1.0 dB at ss_cold, and the run takes a third to a half less time.
 * The clock crossings keep the logic's edge times exact.
 .options klu
 
 .control
-set xtrtol=3
+set xtrtol=7
 save v(voutp) v(voutn) v(vrefp) v(vrefn) v(ph) v(psa) v(psap) v(code1) v(code0) v(vinp_src) v(vinn_src) v(xdut.psap_g) v(xload.track_g) v(xdut.dac_p_g) v(xdut.dac_z_g) v(xdut.dac_n_g) v(xdut.dac_p_gb) v(xdut.dac_n_gb) v(vdda) i(vdda)
 tran 1n 7.47u
 * supply power over the 64 sample periods of the record

@@ -225,6 +225,18 @@ Hold and residue on two draws
    capacitors of two samples and spread over 0.07% at tt instead of 0.03%. The residue gain now
    comes from the residue instance alone, with Cfs from a drive of its b plates.
 
+Threshold search with long time steps
+   Steps of up to 1 ns in the threshold search, in place of 0.2 ns, halved its time, but in 2 of
+   30 samples at tt a comparator output was still between the logic levels 3.1 ns after the
+   strobe, so those runs gave no threshold. The search keeps 0.2 ns steps and takes 5 bisection
+   steps instead of 7, and reads the error at the far end of the last bracket.
+
+Common mode with a looser truncation tolerance
+   With trtol = 7 the start-up testbench settled its output common mode 1.3 mV away from the
+   trtol = 3 run at tt, while held values and residues of the tone and step testbenches moved by
+   0.03 mV or less. The switched-capacitor CMFB sums a small charge error every period, so the
+   start-up testbench keeps trtol = 3 and is shortened from 3.5 to 2.5 us instead.
+
 Switches and comparators
 ------------------------
 

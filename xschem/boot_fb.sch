@@ -4,17 +4,19 @@ K {}
 V {}
 S {}
 E {}
-C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=a}
-C {devices/iopin.sym} -400 60 0 0 {name=p2 lab=b}
-C {devices/ipin.sym} -400 120 0 0 {name=p3 lab=on}
-C {devices/iopin.sym} -400 180 0 0 {name=p4 lab=vdda}
-C {devices/iopin.sym} -400 240 0 0 {name=p5 lab=vss}
+N -200 -30 -80 -30 {}
+N -200 -10 -80 -10 {}
+N -200 10 -80 10 {}
+N -200 30 -80 30 {}
+N 80 -30 200 -30 {}
+N 80 10 140 10 {}
+N 80 30 140 30 {}
+C {devices/iopin.sym} -200 -30 0 1 {name=p1 lab=a}
+C {devices/iopin.sym} 200 -30 0 0 {name=p2 lab=b}
+C {devices/ipin.sym} -200 -10 0 0 {name=p3 lab=on}
+C {devices/iopin.sym} -200 10 0 1 {name=p4 lab=vdda}
+C {devices/iopin.sym} -200 30 0 1 {name=p5 lab=vss}
 C {xschem/boot_switch.sym} 0 0 0 0 {name=x1 wmain=20 nfmain=4 cside=14.5 u=2}
-C {devices/lab_pin.sym} -80 -30 0 0 {name=l1 lab=a}
-C {devices/lab_pin.sym} -80 -10 0 0 {name=l2 lab=on}
-C {devices/lab_pin.sym} -80 10 0 0 {name=l3 lab=vdda}
-C {devices/lab_pin.sym} -80 30 0 0 {name=l4 lab=vss}
-C {devices/lab_pin.sym} 80 -30 0 1 {name=l5 lab=b}
-C {devices/lab_pin.sym} 80 10 0 1 {name=l6 lab=g}
-C {devices/lab_pin.sym} 80 30 0 1 {name=l7 lab=cp}
-T {Ron small against the 1 pF Cfs} 0 120 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 140 10 0 1 {name=l1 lab=g}
+C {devices/lab_pin.sym} 140 30 0 1 {name=l2 lab=cp}
+T {Ron small against the 1 pF Cfs} -200 90 0 0 0.2 0.2 {}

@@ -4,151 +4,176 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=Mpsapp W=20 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -720 200 0 0 {name=Mpsapp W=20 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 70 0 1 {name=l1 lab=sp}
-C {devices/lab_pin.sym} 380 100 0 0 {name=l2 lab=psap}
-C {devices/lab_pin.sym} 420 130 0 1 {name=l3 lab=vcmi}
-C {devices/lab_pin.sym} 420 100 0 1 {name=l4 lab=vss}
-T {bottom-plate sample} 460 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 100 0 0 {name=Mphsp W=20 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -470 200 0 0 {name=Mphsp W=20 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 70 0 1 {name=l5 lab=sp}
-C {devices/lab_pin.sym} 780 100 0 0 {name=l6 lab=ph_s}
-C {devices/lab_pin.sym} 820 130 0 1 {name=l7 lab=vgp}
-C {devices/lab_pin.sym} 820 100 0 1 {name=l8 lab=vss}
-T {join top plate, wide for hold noise} 860 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=Mphp W=40 L=0.15 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -970 200 0 0 {name=Mphp W=40 L=0.15 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 70 0 1 {name=l9 lab=ap}
-C {devices/lab_pin.sym} 1180 100 0 0 {name=l10 lab=ph}
-C {devices/lab_pin.sym} 1220 130 0 1 {name=l11 lab=vcmi}
-C {devices/lab_pin.sym} 1220 100 0 1 {name=l12 lab=vss}
-T {input plate to vcmi, wide for hold noise} 1260 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 100 0 0 {name=Mpdp W=16 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -220 330 0 0 {name=Mpdp W=16 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 70 0 1 {name=l13 lab=vgp}
-C {devices/lab_pin.sym} 1580 100 0 0 {name=l14 lab=pd}
-C {devices/lab_pin.sym} 1620 130 0 1 {name=l15 lab=vcmi}
-C {devices/lab_pin.sym} 1620 100 0 1 {name=l16 lab=vss}
-T {virtual ground reset within one tick} 1660 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 100 0 0 {name=Mpsapn W=20 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 720 200 0 1 {name=Mpsapn W=20 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 70 0 1 {name=l17 lab=sn}
-C {devices/lab_pin.sym} 1980 100 0 0 {name=l18 lab=psap}
-C {devices/lab_pin.sym} 2020 130 0 1 {name=l19 lab=vcmi}
-C {devices/lab_pin.sym} 2020 100 0 1 {name=l20 lab=vss}
-T {bottom-plate sample} 2060 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 100 0 0 {name=Mphsn W=20 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 470 200 0 1 {name=Mphsn W=20 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 70 0 1 {name=l21 lab=sn}
-C {devices/lab_pin.sym} 2380 100 0 0 {name=l22 lab=ph_s}
-C {devices/lab_pin.sym} 2420 130 0 1 {name=l23 lab=vgn}
-C {devices/lab_pin.sym} 2420 100 0 1 {name=l24 lab=vss}
-T {join top plate, wide for hold noise} 2460 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 100 0 0 {name=Mphn W=40 L=0.15 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 970 200 0 1 {name=Mphn W=40 L=0.15 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 70 0 1 {name=l25 lab=an}
-C {devices/lab_pin.sym} 2780 100 0 0 {name=l26 lab=ph}
-C {devices/lab_pin.sym} 2820 130 0 1 {name=l27 lab=vcmi}
-C {devices/lab_pin.sym} 2820 100 0 1 {name=l28 lab=vss}
-T {input plate to vcmi, wide for hold noise} 2860 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 100 0 0 {name=Mpdn W=16 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 220 330 0 1 {name=Mpdn W=16 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 3220 70 0 1 {name=l29 lab=vgn}
-C {devices/lab_pin.sym} 3180 100 0 0 {name=l30 lab=pd}
-C {devices/lab_pin.sym} 3220 130 0 1 {name=l31 lab=vcmi}
-C {devices/lab_pin.sym} 3220 100 0 1 {name=l32 lab=vss}
-T {virtual ground reset within one tick} 3260 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=Mdacpp W=20 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -520 640 0 0 {name=Mdacpp W=20 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 420 370 0 1 {name=l33 lab=vrefp}
-C {devices/lab_pin.sym} 380 400 0 0 {name=l34 lab=dac_p_b}
-C {devices/lab_pin.sym} 420 430 0 1 {name=l35 lab=bp}
-C {devices/lab_pin.sym} 420 400 0 1 {name=l36 lab=vdda}
-T {to vrefp} 460 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=Mdaczp W=10 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -620 760 0 0 {name=Mdaczp W=10 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 370 0 1 {name=l37 lab=bp}
-C {devices/lab_pin.sym} 780 400 0 0 {name=l38 lab=dac_z}
-C {devices/lab_pin.sym} 820 430 0 1 {name=l39 lab=vrefn}
-C {devices/lab_pin.sym} 820 400 0 1 {name=l40 lab=vss}
-T {to vrefn for D = 0, keeps vg low} 860 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=Mdnp W=10 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -380 760 0 1 {name=Mdnp W=10 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 370 0 1 {name=l41 lab=bp}
-C {devices/lab_pin.sym} 1180 400 0 0 {name=l42 lab=dac_n}
-C {devices/lab_pin.sym} 1220 430 0 1 {name=l43 lab=vrefn}
-C {devices/lab_pin.sym} 1220 400 0 1 {name=l44 lab=vss}
-T {to vrefn} 1260 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 400 0 0 {name=Mdacnn W=20 L=0.15 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 520 640 0 1 {name=Mdacnn W=20 L=0.15 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 370 0 1 {name=l45 lab=vrefp}
-C {devices/lab_pin.sym} 1580 400 0 0 {name=l46 lab=dac_n_b}
-C {devices/lab_pin.sym} 1620 430 0 1 {name=l47 lab=bn}
-C {devices/lab_pin.sym} 1620 400 0 1 {name=l48 lab=vdda}
-T {to vrefp} 1660 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=Mdaczn W=10 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 620 760 0 1 {name=Mdaczn W=10 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 370 0 1 {name=l49 lab=bn}
-C {devices/lab_pin.sym} 1980 400 0 0 {name=l50 lab=dac_z}
-C {devices/lab_pin.sym} 2020 430 0 1 {name=l51 lab=vrefn}
-C {devices/lab_pin.sym} 2020 400 0 1 {name=l52 lab=vss}
-T {to vrefn for D = 0, keeps vg low} 2060 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 400 0 0 {name=Mdnn W=10 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 380 760 0 0 {name=Mdnn W=10 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 370 0 1 {name=l53 lab=bn}
-C {devices/lab_pin.sym} 2380 400 0 0 {name=l54 lab=dac_p}
-C {devices/lab_pin.sym} 2420 430 0 1 {name=l55 lab=vrefn}
-C {devices/lab_pin.sym} 2420 400 0 1 {name=l56 lab=vss}
-T {to vrefn} 2460 440 0 0 0.2 0.2 {}
-C {devices/iopin.sym} 0 100 0 0 {name=p1 lab=ap}
-C {devices/iopin.sym} 0 150 0 0 {name=p2 lab=an}
-C {devices/iopin.sym} 0 200 0 0 {name=p3 lab=sp}
-C {devices/iopin.sym} 0 250 0 0 {name=p4 lab=sn}
-C {devices/iopin.sym} 0 300 0 0 {name=p5 lab=vgp}
-C {devices/iopin.sym} 0 350 0 0 {name=p6 lab=vgn}
-C {devices/iopin.sym} 0 400 0 0 {name=p7 lab=bp}
-C {devices/iopin.sym} 0 450 0 0 {name=p8 lab=bn}
-C {devices/ipin.sym} 0 500 0 0 {name=p9 lab=vcmi}
-C {devices/ipin.sym} 0 550 0 0 {name=p10 lab=vrefp}
-C {devices/ipin.sym} 0 600 0 0 {name=p11 lab=vrefn}
-C {devices/ipin.sym} 0 650 0 0 {name=p12 lab=psap}
-C {devices/ipin.sym} 0 700 0 0 {name=p13 lab=ph_s}
-C {devices/ipin.sym} 0 750 0 0 {name=p14 lab=ph}
-C {devices/ipin.sym} 0 800 0 0 {name=p15 lab=pd}
-C {devices/ipin.sym} 0 850 0 0 {name=p16 lab=dac_p}
-C {devices/ipin.sym} 0 900 0 0 {name=p17 lab=dac_n}
-C {devices/ipin.sym} 0 950 0 0 {name=p18 lab=dac_p_b}
-C {devices/ipin.sym} 0 1000 0 0 {name=p19 lab=dac_z}
-C {devices/ipin.sym} 0 1050 0 0 {name=p20 lab=dac_n_b}
-C {devices/iopin.sym} 0 1100 0 0 {name=p21 lab=vdda}
-C {devices/iopin.sym} 0 1150 0 0 {name=p22 lab=vss}
+C {devices/iopin.sym} -950 100 0 0 {name=p1 lab=ap}
+C {devices/iopin.sym} 950 100 0 1 {name=p2 lab=an}
+C {devices/iopin.sym} -575 70 0 0 {name=p3 lab=sp}
+C {devices/iopin.sym} 575 70 0 1 {name=p4 lab=sn}
+C {devices/iopin.sym} -120 280 0 0 {name=p5 lab=vgp}
+C {devices/iopin.sym} 120 280 0 1 {name=p6 lab=vgn}
+C {devices/iopin.sym} -700 700 0 1 {name=p7 lab=bp}
+C {devices/iopin.sym} 700 700 0 0 {name=p8 lab=bn}
+C {devices/ipin.sym} -1050 400 0 0 {name=p9 lab=vcmi}
+C {devices/ipin.sym} -700 580 0 0 {name=p10 lab=vrefp}
+C {devices/ipin.sym} -700 820 0 0 {name=p11 lab=vrefn}
+C {devices/ipin.sym} -780 200 0 0 {name=p12 lab=psap}
+C {devices/ipin.sym} -530 200 0 0 {name=p13 lab=ph_s}
+C {devices/ipin.sym} -1030 200 0 0 {name=p14 lab=ph}
+C {devices/ipin.sym} -280 330 0 0 {name=p15 lab=pd}
+C {devices/ipin.sym} 320 760 0 0 {name=p16 lab=dac_p}
+C {devices/ipin.sym} -320 760 0 1 {name=p17 lab=dac_n}
+C {devices/ipin.sym} -580 640 0 0 {name=p18 lab=dac_p_b}
+C {devices/ipin.sym} -680 760 0 0 {name=p19 lab=dac_z}
+C {devices/ipin.sym} 580 640 0 1 {name=p20 lab=dac_n_b}
+C {devices/iopin.sym} -900 900 0 1 {name=p21 lab=vdda}
+C {devices/iopin.sym} -900 950 0 1 {name=p22 lab=vss}
+T {Stage switches} -900 -60 0 0 0.4 0.4 {}
+N -950 100 -950 170 {}
+N -950 230 -950 400 {}
+N -700 120 -700 170 {}
+N -450 120 -450 170 {}
+N -700 120 -450 120 {}
+N -575 120 -575 70 {}
+N -700 230 -700 400 {}
+N -450 230 -450 280 {}
+N -450 280 -120 280 {}
+N -200 280 -200 300 {}
+N -200 360 -200 400 {}
+N 950 100 950 170 {}
+N 950 230 950 400 {}
+N 700 120 700 170 {}
+N 450 120 450 170 {}
+N 700 120 450 120 {}
+N 575 120 575 70 {}
+N 700 230 700 400 {}
+N 450 230 450 280 {}
+N 450 280 120 280 {}
+N 200 280 200 300 {}
+N 200 360 200 400 {}
+N -1050 400 950 400 {}
+N -1030 200 -990 200 {}
+N -780 200 -740 200 {}
+N -530 200 -490 200 {}
+N -280 330 -240 330 {}
+N 990 200 1030 200 {}
+N 740 200 780 200 {}
+N 490 200 530 200 {}
+N 240 330 280 330 {}
+N -700 580 500 580 {}
+N -500 580 -500 610 {}
+N 500 580 500 610 {}
+N -500 670 -500 700 {}
+N -700 700 -400 700 {}
+N -600 700 -600 730 {}
+N -400 700 -400 730 {}
+N 500 670 500 700 {}
+N 700 700 400 700 {}
+N 600 700 600 730 {}
+N 400 700 400 730 {}
+N -700 820 600 820 {}
+N -600 790 -600 820 {}
+N -400 790 -400 820 {}
+N 600 790 600 820 {}
+N 400 790 400 820 {}
+N -580 640 -540 640 {}
+N -680 760 -640 760 {}
+N -360 760 -320 760 {}
+N 540 640 580 640 {}
+N 640 760 680 760 {}
+N 360 760 320 760 {}
+C {devices/lab_pin.sym} 1030 200 0 1 {name=l1 lab=ph}
+C {devices/lab_pin.sym} 780 200 0 1 {name=l2 lab=psap}
+C {devices/lab_pin.sym} 530 200 0 1 {name=l3 lab=ph_s}
+C {devices/lab_pin.sym} 280 330 0 1 {name=l4 lab=pd}
+C {devices/lab_pin.sym} 680 760 0 1 {name=l5 lab=dac_z}
+C {devices/lab_pin.sym} -950 200 0 1 {name=l6 lab=vss}
+C {devices/lab_pin.sym} -700 200 0 1 {name=l7 lab=vss}
+C {devices/lab_pin.sym} -450 200 0 1 {name=l8 lab=vss}
+C {devices/lab_pin.sym} -200 330 0 1 {name=l9 lab=vss}
+C {devices/lab_pin.sym} 950 200 0 0 {name=l10 lab=vss}
+C {devices/lab_pin.sym} 700 200 0 0 {name=l11 lab=vss}
+C {devices/lab_pin.sym} 450 200 0 0 {name=l12 lab=vss}
+C {devices/lab_pin.sym} 200 330 0 0 {name=l13 lab=vss}
+C {devices/lab_pin.sym} -500 640 0 1 {name=l14 lab=vdda}
+C {devices/lab_pin.sym} -600 760 0 1 {name=l15 lab=vss}
+C {devices/lab_pin.sym} -400 760 0 0 {name=l16 lab=vss}
+C {devices/lab_pin.sym} 500 640 0 0 {name=l17 lab=vdda}
+C {devices/lab_pin.sym} 600 760 0 0 {name=l18 lab=vss}
+C {devices/lab_pin.sym} 400 760 0 1 {name=l19 lab=vss}
+T {bottom-plate sample} -685 245 0 0 0.2 0.2 {}
+T {join top plate,
+wide for hold noise} -435 245 0 0 0.2 0.2 {}
+T {input plate to vcmi,
+wide for hold noise} -935 245 0 0 0.2 0.2 {}
+T {virtual ground reset
+within one tick} -185 375 0 0 0.2 0.2 {}
+T {bottom-plate sample} 685 245 0 1 0.2 0.2 {}
+T {join top plate,
+wide for hold noise} 435 245 0 1 0.2 0.2 {}
+T {input plate to vcmi,
+wide for hold noise} 935 245 0 1 0.2 0.2 {}
+T {virtual ground reset
+within one tick} 185 375 0 1 0.2 0.2 {}
+T {to vrefp} -485 685 0 0 0.2 0.2 {}
+T {to vrefn for D = 0,
+keeps vg low} -585 835 0 0 0.2 0.2 {}
+T {to vrefn} -415 835 0 1 0.2 0.2 {}
+T {to vrefp} 485 685 0 1 0.2 0.2 {}
+T {to vrefn for D = 0,
+keeps vg low} 585 835 0 1 0.2 0.2 {}
+T {to vrefn} 415 835 0 0 0.2 0.2 {}
