@@ -225,9 +225,40 @@ corners and a 5% derate.
 Planted faults check that the testbenches catch real slips. Each is a patch applied to a copy of
 the project, and ``signoff`` requires the named row to fail:
 
-FAULTS
+==================== ============================================================ ===================
+Fault                Slip                                                         Row that catches it
+==================== ============================================================ ===================
+miller_quarter       Miller capacitors drawn at a quarter of their area           pm_hold
+cmfb_on_tail         tail bias and CMFB control swapped at the opamp              cm_loop, pm_cmfb
+threshold_cap_side   comparator threshold capacitors drawn at twice their side    sndr (model)
+ph_s_rising_edge     ph_s registered on the rising clock edge                     logic_bench
+output_via           output lines of the array end without their via              lvs (drawn core)
+crossed_input_plates input switches drive the opposite input plates               function (release
+                                                                                  runs only)
+==================== ============================================================ ===================
 
 Known limits
 ------------
 
-LIMITS
+* The residue after a long run of zero inputs can miss its 2 mV accuracy once, at the first
+  -FS residue, with the outputs at the ends of their swing: 2.4 mV at ss_hot and at the crossing
+  of typical transistors with high resistors and capacitors. Three changes to the output stage
+  were tried and are recorded in ``signoff/pending``. The converter reads the input as
+  (residue + D Vref) / 2, so 2.4 mV on the residue is 1.2 mV at the input, 0.6 LSB of 10 bits, in
+  that one sample.
+* The input-referred noise meets its 220 uV row but misses the 150 uV stretch goal at every
+  corner. The figure is an estimate from .noise plus kT/C, since ngspice has no periodic noise
+  analysis.
+* The phase generator's timing holds with the comparators deciding within 1.2 ns of the strobe
+  at 50 mV of overdrive. A held value closer to a threshold can be decided later, and the capture
+  pair then takes either the old or the new decision. The redundancy corrects either one. The
+  setup slack of the comparator loop is small (see the performance table).
+* rst_n has no synchroniser in the phase generator. Release it from a register clocked by clk,
+  0.1 to 1.0 ns after a rising edge, as the flow's constraints assume.
+* The hold-loop phase margin row of the drawn-core configuration cannot be judged by ``signoff``
+  there, because the loop testbench holds the schematic switches. It is met on the extracted
+  core in the stage configuration and listed in ``signoff/pending`` with a reason that starts with
+  "tool:".
+* The crossed corners are run by ``make crossed`` and not in CI.
+* VDDD power is not part of the power row and is not reported.
+* The bootstrapped switches, the comparators and the phase drivers are not drawn.

@@ -4,8 +4,7 @@ Design review
 The plan of the stage was reviewed twice before design work, by reading and hand calculation,
 and the first whole stage was reviewed once more against its netlists, testbenches and CI run.
 Each fault below was shown with a worked case, and the plan carries every fix. The last column
-names the test or run that covers the case and says whether it runs now or comes with a later
-part of the design. Later parts stand in ``signoff/pending`` until they are built.
+names the test or run that covers the case.
 
 First review
 ------------
@@ -24,7 +23,7 @@ First review
      - Plain switches stay within about 0.5 V of a rail. Every mid-rail switch (input, fb, pd
        output short, pd first-stage short, CMFB) is a bootstrapped NMOS, and D = 0 ties both b
        plates to vrefp.
-     - Step bench at ss_cold, function errors over all three codes (runs now). The on-resistance
+     - Step bench at ss_cold, function errors over all three codes. The on-resistance
        of each bootstrapped size at ss_cold is the ``ron`` bench.
    * - With v_in = +1.0 V and D = +1 the ideal residue is exactly 1.0 V, so a range clause flagged
        a correct circuit for an offset of 0.2 mV.
@@ -37,12 +36,12 @@ First review
      - serious
      - Capacitive thresholds: C1 on vout, Ct = C1/8 switched between the references, preamp inputs
        reset to vcmi, PMOS-input preamp.
-     - Threshold bench, 30 mismatch samples at every corner (runs now).
+     - Threshold bench, 30 mismatch samples at every corner.
    * - A reference ladder drew current through the 50 ohm reference sources and moved every
        D = +-1 residue by 2 to 7 mV.
      - minor
      - No ladder. Vref in the function check is measured at the pins.
-     - Step bench D = +-1 samples (runs now).
+     - Step bench D = +-1 samples.
    * - The SC CMFB passed the output common mode to the control node with a gain of +1 and closed
        a positive loop through both stages.
      - serious
@@ -55,24 +54,27 @@ First review
      - One pair of flip-flops takes comp_p and comp_n on the falling clock edge in tick 15. The DAC
        selects and code[1:0] are decoded from that pair and registered at tick 0, and (1,1) gives
        D = 0.
-     - Logic bench case that changes a comparator output inside the capture window, and comp_p
-       and comp_n constrained as inputs in the flow (come with the logic bench and the flow).
+     - Window cases of the logic testbench, which move a comparator output around the capture edge
+       in tick 15 and around tick 0 (logic_bench row). comp_p and comp_n are constrained as inputs
+       in the flow, with the decision time that the decision testbench bounds (flow_setup,
+       flow_hold, decision_late and decision_early rows).
    * - Capacitance from the input plates a to vg appears only after extraction and moves the
        residue by about 1 mV per fF while the next input is tracked.
      - serious
      - The layout keeps a wiring away from vg, Cff and Cfs and shields it. The extracted net
        coupling must stay under 0.3 fF per side.
-     - Step-bench case with a fixed held value while the next input steps from -FS to +FS. It runs
-       now on the schematic and comes on the extracted core with the layout.
+     - Step-bench case with a fixed held value while the next input steps from -FS to +FS, on the
+       extracted core, and the coupling check of the extracted netlist in CI.
    * - If a goes to vcmi before s joins vg, the floating s node is pushed to -0.48 V at full scale.
      - minor
      - ph_s closes on the falling clock edge in tick 8, half a tick before ph.
-     - Step bench at full scale (runs now). Phase-order checks in the logic bench come with it.
+     - Step bench at full scale, and the order and non-overlap checks of the logic testbench
+       (logic_bench row).
    * - With the references up behind 50 ohm and VDDA at 0 V, the PMOS switches' wells clamp vrefp
        and drive current into VDDA.
      - minor
      - The references ramp with VDDA, and the datasheet states the power-up order.
-     - Startup bench (runs now). The datasheet comes later.
+     - Startup bench, and the power-up order in the datasheet.
    * - A two-pole loop at 60 degrees of phase margin decays at 0.75 beta.omega_u and leaves 2.6 mV
        of a 1 V step after 32 ns at 90 MHz.
      - serious
@@ -88,15 +90,15 @@ First review
      - serious
      - Telescopic PMOS-input first stage, Cc = 2 pF, 400 uA tail. The noise figure counts the hold
        and residue states and flicker from 1 kHz.
-     - Noise bench in both states (runs now).
+     - Noise bench in both states.
    * - The plan's simulation rate gave about 280 CPU minutes for one CI run.
      - serious
      - A CPU budget for each bench and thresholds found by bisection.
-     - CI run time, recorded in the README with the bench times (runs now).
+     - CI run time, recorded in the README with the bench times.
    * - The opamp current line of the power budget was too low for the slew rate.
      - minor
      - 0.8 mA for the opamp, 2.0 mW in all at typical.
-     - tone.vdda_mw at tt (runs now).
+     - tone.vdda_mw at tt.
 
 Second review
 -------------
@@ -115,7 +117,7 @@ Second review
      - serious
      - The step bench's static levels also count a function error when the held value differs
        from the applied differential input, with its sign, by more than 10 mV.
-     - Step bench function errors (runs now) and the pytest cases of a hold gain of -1, 0.5 and 2.
+     - Step bench function errors and the pytest cases of a hold gain of -1, 0.5 and 2.
        The planted fault with crossed input plates runs with ``signoff run --release``, because
        it reruns the step bench at every corner.
    * - The extracted core has no configuration of kind analog and no CPU time in the budget.
@@ -124,7 +126,7 @@ Second review
        runs are added to the CPU budget.
      - ``signoff/smdac_core.toml`` (DRC, LVS, extraction and pm_hold on the drawn core), and
        every row of ``signoff/smdac.toml`` runs on the extracted core. Its CPU time is in the
-       README's table (runs now).
+       README's table.
 
 Review of the built stage
 -------------------------
@@ -150,7 +152,7 @@ The cases below were found and fixed.
        halves each boosted from its own side, and the five switches are one parametrised
        schematic.
      - ``boot_stress`` row, the worst gate-source, gate-drain or drain-source voltage of every
-       size on and off at both input extremes, at most 1.95 V at every corner (runs now).
+       size on and off at both input extremes, at most 1.95 V at every corner.
    * - No check of the common-mode loop could fail. The sign was printed but not judged, the
        margin folded a positive loop into a good one, and a stage latched at a rail passed the
        start-up count.
@@ -171,7 +173,7 @@ The cases below were found and fixed.
      - serious
      - The bench reads the vg capacitance from the circuit in its reset state. Cc of 3.2 pF and
        1.5 pF output capacitors cut the output stage's noise bandwidth.
-     - Noise row at every corner on the extracted core (runs now).
+     - Noise row at every corner on the extracted core.
    * - The failure note on the level-shift bias gave a droop of 2 mV per hold where the
        0.12 us time constant gives about 29% of a gate step.
      - minor
@@ -180,7 +182,7 @@ The cases below were found and fixed.
    * - The five bootstrapped switches were copies of one circuit with different widths.
      - minor
      - One parametrised schematic, instantiated by each size.
-     - The stress row, which runs every size (runs now).
+     - The stress row, which runs every size.
    * - The phase generator's edges followed the analog time points, 9.3 ps rms off the 100 ns
        grid at ss_cold, which alone took the SNDR from about 75 to 65.6 dB.
      - serious
@@ -190,9 +192,9 @@ The cases below were found and fixed.
    * - The common-mode kick of a D = 0 residue took vg to -0.29 V at ff_cold.
      - minor
      - The lowest vg after the first five periods is printed and judged.
-     - ``vg_low`` row, at least -0.3 V at every corner (runs now).
+     - ``vg_low`` row, at least -0.3 V at every corner.
    * - The output common mode settled 11 mV from the references' mean at ss_hot, because the
        CMFB level sink lost current in triode.
      - minor
      - vcmref has its own low-Vdsat mirror and tracks the control level.
-     - ``cm_offset`` row, within 10 mV at every corner (runs now).
+     - ``cm_offset`` row, within 10 mV at every corner.

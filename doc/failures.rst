@@ -133,6 +133,53 @@ DAC release raced the next stage
    falling clock edge in tick 6, about 3.1 ns after the next stage samples, and that margin is a
    row.
 
+Port buffers as delay cells
+   buffer_ports chose clkdlybuf4s15_1 for every port, about 0.45 ns each at the slow corner, and
+   the comparator loop then missed by about 0.5 ns. The flow now names buf_2 for the port buffers.
+
+Strobe net left unsized
+   With the strobe at its port declared a generated clock, the flow treated its net as a clock
+   and did not size or buffer it, so the loop missed by 0.24 ns. The flow now gets the loop in two
+   budgets, and only the timing of the routed block uses the generated clock.
+
+Comparator slower than the flow assumed
+   The first constraints gave the comparators 1.1 ns from the strobe at the phase generator's port
+   to a decision, from a run at 50 mV of overdrive. The decision testbench then read 1.15 ns at
+   ss_hot for a rising comp_p. The constraints now take 1.2 ns, the setup slack fell from 0.12 to
+   0.02 ns, and the decision time is a row at every corner.
+
+Model
+-----
+
+Model step run off its common mode
+   The transistor step run of the model testbench started from an operating point with every
+   phase low, where no loop holds the output common mode. The outputs sat near 0 V and needed
+   about ten periods to reach 0.9 V, and a stretched hold drifted by 0.3 mV. The deck now starts
+   the outputs at 0.9 V, vg on vcmi and the CMFB control at its reset-state level with .ic.
+
+Slew read from the feedback kick
+   The charge step into vg first kicks the hold output 0.2 V the wrong way through the feedback
+   capacitors, which read as 1300 V/us. The slope is now taken only once the output is 10% of the
+   way to its final value, which gives 96 to 128 V/us.
+
+Schematics
+----------
+
+Swapped resistor ends pass netgen
+   netgen treats the two ends of res_high_po as interchangeable, so a resistor drawn upside down
+   still matched uniquely. res_high_po writes its bottom pin first, so the device line changed.
+   The schematic check therefore compares the sorted device lines as well as running netgen.
+
+Stale switch wrapper netlists
+   The wrapper netlists (boot_in, boot_pd and the others) contain the switch's own subcircuit,
+   but depended only on their own drawing. After the switch was redrawn they still held the old
+   copy. The Makefile now makes them depend on boot_switch.sch and boot_switch.sym.
+
+Schematic pictures cut off
+   Without a window, xschem's full view keeps a fixed shape, so the SVG export of a wide drawing
+   lost its top and bottom. ImageMagick's SVG renderer also stops on xschem's style classes. The
+   picture script now passes the drawing area explicitly and puts the styles and a font inline.
+
 Testbenches
 -----------
 

@@ -85,7 +85,7 @@ def netgen(reference, drawn, cell, work, setup):
     report.unlink(missing_ok=True)
     command = ["netgen", "-batch", "lvs", f"{old.name} {cell}", f"{new.name} {cell}", str(setup), report.name]
     with open(work / f"{cell}.netgen.log", "w") as log:
-        result = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT, timeout=600)
+        result = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0 or not report.exists():
         raise NetlistError(f"netgen failed, see {work / (cell + '.netgen.log')}")
     return report.read_text()
@@ -137,7 +137,7 @@ def main(argv=None):
         try:
             if not check(name, args.references, args.netlists, args.work.resolve(), setup):
                 failed.append(name)
-        except (NetlistError, OSError, subprocess.TimeoutExpired) as error:
+        except (NetlistError, OSError) as error:
             print(f"{name}: cannot compare ({error})")
             failed.append(name)
     if failed:

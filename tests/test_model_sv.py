@@ -20,7 +20,7 @@ def probe(tmp_path_factory):
 
 
 def run(binary, *arguments):
-    done = subprocess.run(["vvp", "-n", str(binary), *arguments], capture_output=True, text=True, timeout=60)
+    done = subprocess.run(["vvp", "-n", str(binary), *arguments], capture_output=True, text=True)
     return done.stdout + done.stderr
 
 

@@ -41,6 +41,16 @@ clk 160 MHz --> [phase_gen.sv in d_cosim] --> psa psap dac_p dac_z dac_n pd fb p
 The references, bias and VDDA must rise together at power-up. With the references up and VDDA
 at 0 V, the wells of the PMOS reference switches clamp vrefp and feed current into VDDA.
 
+## Schematics
+
+Each leaf cell is an xschem schematic, drawn with the signal from left to right, vdda at the top
+and vss at the bottom, matched devices side by side and the reason for each size beside the
+device. The drawings replaced earlier ones in which every terminal carried a net label and no
+wire was drawn. `make schematic-check` compares each leaf's netlist with the netlist of that
+earlier drawing, kept in `tests/cases/schematics/`: netgen must report a unique match and the
+sorted device lines must be identical. All 13 leaves pass. The opamp and the bootstrapped switch
+are shown in the datasheet.
+
 ## Layout
 
 The core (opamp, CMFB, bias, capacitor array and stage switches) is drawn by one Magic Tcl
@@ -77,42 +87,59 @@ extracted core is judged in `signoff/smdac.toml`, where every row runs on the ex
 
 ## Results
 
-Every figure below comes from the CI run `signoff run signoff/smdac.toml` of this design on 8
-cores (ngspice 45, the kit's models). The core is simulated from its extracted netlist; the
-bootstrapped switches, comparators and phase drivers from their xschem netlists with estimated
-wire loads. signoff labels such a run "schematic", because part of it is. No figure comes from a
-model yet. The transient testbenches run with reltol = 1e-3 and xtrtol = 3, which holds every
-figure within 0.05 mV of a reltol = 1e-4 run at ss_cold.
+Every figure below comes from the CI run `signoff run signoff/smdac.toml` of this design
+(RUNREF), with ngspice 45 and the kit's models. The core is simulated from its extracted netlist,
+and the bootstrapped switches, comparators and phase drivers from their xschem netlists with
+estimated wire loads. signoff labels such a run "schematic", because part of it is, and this
+table calls it extracted. The model rows come from the real-number model with its parameters
+measured on the same netlists at the same corner. The transient testbenches run with
+reltol = 1e-3, the tone and step testbenches with trtol = 7 and the start-up testbench with
+trtol = 3 (the testbenches' comments give the comparisons that chose them).
 
-| Figure | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| Held-output settling error after a full-scale step (mV) | at most 1.0 | 0.17 | 0.17 | 0.15 | 0.17 |
-| Hold-phase SFDR, -1 dBFS at 9.21875 MHz (dB) | at least 64 (70 stretch at tt) | 81.6 | 69.5 | 78.9 | 85.8 |
-| Function errors, tone record | 0 at tt | 0 |  |  |  |
-| Function errors, level and step sequence (all three codes seen) | 0 | 0 | 1 | 0 | 0 |
-| Input-referred noise, estimate (uV rms) | at most 220 (150 stretch) | 183 | 193 | 155 | 168 |
-| Threshold error, worst of 30 mismatch samples (mV) | at most 50 | 19.0 | 17.1 | 17.1 | 24.9 |
-| Phase margin, hold loop (deg) | at least 60 | 66.1 | 67.5 | 67.7 | 64.3 |
-| Phase margin, residue loop (deg) | at least 60 | 69.2 | 69.9 | 70.1 | 68.2 |
-| Phase margin, CMFB loop (deg) | at least 50 | 63.1 | 64.5 | 65.3 | 61.6 |
-| DC common-mode loop negative (1) | 1 | 1 | 1 | 1 | 1 |
-| VDDA power at 10 MS/s (mW) | at most 4.5 at tt | 1.79 |  |  |  |
-| Start-up, sample periods after the ramp | at most 20 | 4 | 4 | 5 | 5 |
-| Output common mode after start-up, from the references' mean (mV) | -10 to 10 (own row) | 1.8 | -3.6 | -2.4 | 6.1 |
-| Input switch on-resistance over 0.4 to 1.4 V (ohm) | at most 40 (own row) | 25 | 34 | 25 | 15 |
-| Largest bootstrapped-switch device voltage (V) | at most 1.95 (own row) | 1.845 | 1.763 | 1.787 | 1.937 |
-| Sampling-edge deviation from the grid, step (ps rms) | at most 1 (own row) | 0.0002 | 0.0004 | 0.0001 | 0.0004 |
-| Sampling-edge deviation from the grid, tone (ps rms) | at most 1 (own row) | 0.0009 | 0.0008 | 0.0012 | 0.0006 |
-| DAC release after the next stage samples, worst (ns) | at least 1 (own row) | 3.09 | 3.07 | 3.09 | 3.10 |
-| Lowest virtual ground after five periods (V) | at least -0.3 (own row) | -0.083 | -0.076 | -0.077 | -0.088 |
+| Figure | Limit | Source | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| Held-output settling error after a full-scale step (mV) | at most 1.0 | extracted | 0.17 | 0.17 | 0.15 | 0.16 |
+| Hold-phase SFDR, -1 dBFS at 9.21875 MHz (dB) | at least 64 (70 stretch at tt) | extracted | 81.5 | 69.7 | 79.9 | 82.7 |
+| Function errors, tone record | 0 at tt | extracted | 0 |  |  |  |
+| Function errors, level and step sequence (all three codes seen) | 0 | extracted | 0 | **1** | 0 | 0 |
+| Input-referred noise, estimate (uV rms) | at most 220 (150 stretch) | extracted | 183 | 193 | 155 | 168 |
+| Threshold error, worst of 30 mismatch samples (mV) | at most 50 | schematic | 19.5 | 19.5 | 19.5 | 27.3 |
+| Phase margin, hold loop (deg) | at least 60 | extracted | 66.1 | 67.5 | 67.7 | 64.3 |
+| Phase margin, residue loop (deg) | at least 60 | extracted | 69.2 | 69.9 | 70.1 | 68.2 |
+| Phase margin, CMFB loop (deg) | at least 50 | extracted | 63.1 | 64.5 | 65.3 | 61.6 |
+| DC common-mode loop negative (1) | 1 | extracted | 1 | 1 | 1 | 1 |
+| VDDA power at 10 MS/s (mW) | at most 4.5 at tt | extracted | 1.79 |  |  |  |
+| Start-up, sample periods after the ramp | at most 20 | extracted | 5 | 4 | 5 | 5 |
+| Model against transistors, held-output settling error (mV) | at most 0.3 | model, extracted | 0.068 | 0.072 | 0.112 | 0.117 |
+| Stage SNDR, ideal 9-bit backend (dB) | at least 56 at ss_hot | model |  | 60.2 |  |  |
+| Logic testbench failures | 0 | RTL with the model | 0 |  |  |  |
+| Outputs unknown after reset (Icarus) | 0 | RTL | 0 |  |  |  |
+| Routing violations of the phase generator | 0 | routed | 0 |  |  |  |
+| Worst setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | routed, extracted RC | 0.019 |  |  |  |
+| Worst hold slack, same (ns) | at least 0 | routed, extracted RC | 0.138 |  |  |  |
+| Output common mode after start-up, from the references' mean (mV) | -10 to 10 (own row) | extracted | 1.8 | -3.6 | -2.4 | 6.1 |
+| Input switch on-resistance over 0.4 to 1.4 V (ohm) | at most 40 (own row) | schematic | 25 | 34 | 25 | 15 |
+| Largest bootstrapped-switch device voltage (V) | at most 1.95 (own row) | schematic | 1.845 | 1.763 | 1.787 | 1.937 |
+| Comparator decision after the strobe, latest (ns) | at most 1.2 (own row) | schematic | 0.87 | 1.15 | 1.03 | 0.66 |
+| Comparator decision after the strobe, earliest (ns) | at least 0.5 (own row) | schematic | 0.68 | 0.87 | 0.85 | 0.52 |
+| Sampling-edge deviation from the grid, step (ps rms) | at most 1 (own row) | extracted | 0.0001 | 0.0002 | 0.0035 | 0.0002 |
+| Sampling-edge deviation from the grid, tone (ps rms) | at most 1 (own row) | extracted | 0.0003 | 0.0011 | 0.0028 | 0.0005 |
+| DAC release after the next stage samples, worst (ns) | at least 1 (own row) | extracted | 3.08 | 3.05 | 3.08 | 3.09 |
+| Lowest virtual ground after five periods (V) | at least -0.3 (own row) | extracted | -0.082 | -0.077 | -0.078 | -0.085 |
 
-Every transistor row of the specification is met at every corner on the extracted core except
-two. The step testbench counts one function error at ss_hot: the first -FS residue after a run
-of zero inputs lies 2.4 mV from 2 v_held - D Vref, against 2 mV, with the outputs at the ends of
-their swing. That row is listed in `signoff/pending` with the attempts made, so this CI run ended
-`SIGNOFF FAIL` before the pending entry was added. The noise stretch goal of 150 uV is missed at
-every corner. The rows of the model, the logic bench and the OpenROAD flow
-are not built yet and stand in `signoff/pending`.
+Every row of the specification is met at every corner except one. The step testbench counts one
+function error at ss_hot: the first -FS residue after a run of zero inputs lies 2.4 mV from
+2 v_held - D Vref, against 2 mV, with the outputs at the ends of their swing. That row is listed
+in `signoff/pending` with its three attempts, so the run ends `SIGNOFF OPEN`. The noise stretch
+goal of 150 uV is missed at every corner.
+
+The threshold search brackets each threshold to 3.9 mV and reports the bracket's end farther
+from nominal, so its figures are upper bounds. The model's settling error is close to zero at
+every corner, and the agreement figure is mostly the transistors' own 0.07 to 0.12 mV (slow
+tails and the release of ph_s before the final value is read). The phase generator's setup slack
+is that of the comparator loop, from the strobe register through the phase driver and the
+comparators back to the capture pair, with the comparators' decision time of at most 1.2 ns from
+the decision testbench.
 
 The settling figure comes from the step testbench, whose level sequence covers all three codes
 and holds a fixed value while the next input steps from -FS to +FS. The SFDR, power and function
@@ -258,10 +285,12 @@ The first four changes were reviewed with the first whole stage (the design revi
 ## Getting started
 
 You need ngspice 45 (with XSPICE and Verilator through `ngspice vlnggen`), xschem, Magic and
-netgen, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with the packages in `requirements.txt`,
-and the project's sign-off command `signoff`, which judges every testbench against the limits of
-the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
-means that everything that failed is listed in `signoff/pending`.
+netgen, Verilator, Icarus Verilog, Yosys and OpenROAD with the stock OpenROAD flow scripts under
+`$FLOW_HOME`, the sky130A PDK under `$PDK_ROOT`, Python 3.11 with the packages in
+`requirements.txt`, and the project's sign-off command `signoff`, which judges every testbench
+against the limits of the specification. Only a run whose last line is `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+`make schematic-pictures` also needs ImageMagick 7 (`magick`).
 
 Two commands do all the set-up on a fresh machine:
 
@@ -271,10 +300,10 @@ make tone      # coherent tone at typical: prints SFDR and writes build/tone_spe
 ```
 
 `make check` is the test command. It builds the xschem netlists, the Verilator library of the
-phase generator and the drawn and extracted core into `build/`, runs the pytest tests of the
-measurement code and the coupling check on the extracted core, runs `signoff run` on
-`signoff/smdac.toml` and `signoff/smdac_core.toml`, and prints `signoff/pending`. It fails on
-`SIGNOFF FAIL` or `SIGNOFF ERROR`.
+phase generator, the Verilator build of the model testbench and the drawn and extracted core into
+`build/`, runs the pytest tests of the measurement code and the coupling check on the extracted
+core, runs `signoff run` on `signoff/smdac.toml` and `signoff/smdac_core.toml`, and prints
+`signoff/pending`. It fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
 
 While designing, run one testbench at one corner:
 
@@ -282,19 +311,32 @@ While designing, run one testbench at one corner:
 signoff sim signoff/smdac.toml step --corner tt
 ```
 
-`make picture` redraws the layout picture, and `make crossed` runs the crossed corners.
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make logic` | phase generator testbench with the stage model (Verilator) and the reset test (Icarus) |
+| `make flow` | phase generator through the OpenROAD flow on sky130_fd_sc_hd, timed at the slow and fast corners |
+| `make plots` | datasheet plots from the last `signoff run` (`PLOT_RUN=build/signoff/smdac`) and the layout picture |
+| `make schematic-check` | each leaf netlist against the netlist of its earlier label-only drawing |
+| `make schematic-pictures` | opamp and bootstrapped-switch pictures for the datasheet |
+| `make picture` | layout picture |
+| `make crossed` | the crossed corners |
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics |
+| xschem/ | leaf schematics and their picture script |
 | spice/ | smdac_core.spice (the drawn core), sub_adc.spice, smdac.spice, phase_gen.spice |
 | layout/ | Magic scripts that draw and extract the core, and the layout picture script |
 | rtl/ | phase generator and its d_cosim wrapper |
+| model/ | real-number model of the stage and its testbench |
+| tb/ | phase generator testbench with the model, and the reset test |
+| flow/ | OpenROAD flow configuration, constraints and timing script of the phase generator |
 | benches/ | ngspice testbenches |
-| nectar/ | measurement code (SFDR, settling, function errors, coupling, crossed-corner table) |
+| nectar/ | measurement code (SFDR, SNDR, settling, function errors, coupling), the model, logic and flow drivers, the crossed-corner table and the datasheet plots |
 | tests/ | pytest tests of the measurement code, own cases and planted faults |
 | signoff/ | sign-off configurations, the copies of the locked limits, the pending list |
 | crossed/ | crossed-corner configuration and its generator |
-| doc/ | design review table, design failure notes and pictures |
+| doc/ | datasheet, design review table, design failure notes and pictures |
