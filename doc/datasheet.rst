@@ -67,8 +67,8 @@ ibias                     in        20 uA sunk                              bias
 clk                       in        0/VDDD, 160 MHz                         phase generator clock
 rst_n                     in        0/VDDD                                  phase generator reset, active low
 code[1:0]                 out       0/VDDD                                  00, 01, 10 for D = -1, 0, +1
-psa psap dac_p dac_z      internal  0/VDDD                                  phases from the phase generator to the drivers
-dac_n pd fb ph_s ph strobe
+psa, psap, pd, fb, ph_s   internal  0/VDDD                                  phases from the phase generator to the drivers
+ph, strobe, dac_p/z/n     internal  0/VDDD                                  same
 comp_p, comp_n            internal  0/VDDA                                  decisions above +250 mV and below -250 mV
 vdda, vddd, vss           supply    1.71 to 1.89 V                          analog blocks, switch drivers, ground
 ========================= ========= ======================================= ===============================================
@@ -159,8 +159,9 @@ differential, at 85 C. Sampling on Cs = 2 pF a side contributes sqrt(2 kT / Cs) 
 reset of the virtual ground at the end of pd adds 2 kT (Cff + Cfs + Cp) / (Cff + Cfs)^2 with the
 opamp's input capacitance Cp, the opamp and switch noise in the hold adds about
 2 kT gamma n_f / (beta Cc), and the residue phase adds its noise referred through the gain of 2.
-With Cs = 1 pF the sampling term alone would be 99 uV and the total about 260 uV. With 2 pF the
-estimate is 155 to 193 uV over the corners (performance table). The 150 uV stretch goal would
+With Cs = 2 pF the estimate is 155 to 193 uV over the corners (performance table). Every term
+scales as kT/C, so halving every capacitor (Cs = 1 pF, Cc = 1.6 pF) would multiply it by 1.41 and
+take the tt estimate from 183 to about 260 uV, over the row. The 150 uV stretch goal would
 need Cs and Cc of about 3 pF, and half as much opamp current again to keep the settling.
 
 The unit capacitor of 0.5 pF keeps the array to 16 units plus dummies. Cs, Cfs and Cff of both
@@ -181,7 +182,241 @@ kit's 1.8 V device models.
 Performance
 -----------
 
-PERFORMANCE
+The table gives every row of the specification and the project's own rows at the four sign-off
+corners. Each figure comes from the CI run of ``signoff run signoff/smdac.toml`` (``.ci/run`` on a clean clone of commit 580e0c8, limited to two cores). The
+source column says what was simulated: extracted means the drawn core from its extracted netlist
+with the bootstrapped switches, comparators and phase drivers as schematics, schematic means
+schematic blocks alone, and model means the real-number model with its parameters measured at the
+same corner. Rows held at one corner leave the others empty.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 12 8 8 8 8
+
+   * - Figure
+     - Limit
+     - Source
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Held-output settling error after a full-scale step (mV)
+     - at most 1.0
+     - extracted
+     - 0.17
+     - 0.17
+     - 0.15
+     - 0.16
+   * - Hold-phase SFDR, -1 dBFS at 9.21875 MHz (dB)
+     - at least 64
+     - extracted
+     - 81.5
+     - 69.6
+     - 79.9
+     - 82.7
+   * - Input-referred noise, differential, estimate (uV rms)
+     - at most 220
+     - extracted
+     - 183
+     - 193
+     - 155
+     - 168
+   * - Threshold error, worst of 30 mismatch samples (mV)
+     - at most 50
+     - schematic
+     - 19.5
+     - 19.5
+     - 19.5
+     - 27.3
+   * - Phase margin, hold loop (deg)
+     - at least 60
+     - extracted
+     - 66.1
+     - 67.5
+     - 67.7
+     - 64.3
+   * - Phase margin, residue loop (deg)
+     - at least 60
+     - extracted
+     - 69.2
+     - 69.9
+     - 70.1
+     - 68.2
+   * - Phase margin, CMFB loop (deg)
+     - at least 50
+     - extracted
+     - 63.1
+     - 64.5
+     - 65.3
+     - 61.6
+   * - VDDA power at 10 MS/s (mW)
+     - at most 4.5
+     - extracted
+     - 1.79
+     -
+     -
+     -
+   * - Function errors, 64-sample tone record
+     - 0
+     - extracted
+     - 0
+     -
+     -
+     -
+   * - Function errors, level and step sequence
+     - 0
+     - extracted
+     - 0
+     - **1**
+     - 0
+     - 0
+   * - Start-up, sample periods after the ramp
+     - at most 20
+     - extracted
+     - 5
+     - 4
+     - 5
+     - 5
+   * - Model against transistors, held-output settling error (mV)
+     - at most 0.3
+     - model, extracted
+     - 0.068
+     - 0.072
+     - 0.112
+     - 0.117
+   * - Stage SNDR, ideal 9-bit backend (dB)
+     - at least 56
+     - model
+     -
+     - 60.2
+     -
+     -
+   * - Output common mode after start-up, from the references' mean (mV)
+     - -10 to 10
+     - extracted
+     - 1.8
+     - -3.6
+     - -2.4
+     - 6.1
+   * - Held offset, 30 mismatch samples (mV)
+     - -10 to 10
+     - extracted
+     - -4.7 to 4.7
+     - -4.8 to 4.4
+     - -4.4 to 4.4
+     - -4.6 to 4.9
+   * - Hold gain error, 30 mismatch samples (%)
+     - -1 to 1
+     - extracted
+     - -0.12 to -0.07
+     - -0.13 to -0.08
+     - -0.10 to -0.05
+     - -0.12 to -0.07
+   * - Residue gain error against 2, 30 mismatch samples (%)
+     - -0.19 to 0.19
+     - extracted
+     - -0.10 to -0.06
+     - -0.11 to -0.08
+     - -0.08 to -0.05
+     - -0.10 to -0.07
+   * - Output common mode in the hold, 30 mismatch samples (mV)
+     - -20 to 20
+     - extracted
+     - -16.0 to 13.9
+     - -17.8 to 12.0
+     - -19.3 to 9.7
+     - -12.6 to 17.6
+   * - Input switch on-resistance over 0.4 to 1.4 V (ohm)
+     - at most 40
+     - schematic
+     - 25
+     - 34
+     - 25
+     - 15
+   * - Largest bootstrapped-switch device voltage (V)
+     - at most 1.95
+     - schematic
+     - 1.845
+     - 1.763
+     - 1.787
+     - 1.937
+   * - Comparator decision after the strobe, latest and earliest (ns)
+     - 0.5 to 1.2
+     - schematic
+     - 0.68 to 0.87
+     - 0.87 to 1.15
+     - 0.85 to 1.03
+     - 0.52 to 0.66
+   * - DAC release after the next stage samples (ns)
+     - at least 1
+     - extracted
+     - 3.08
+     - 3.05
+     - 3.08
+     - 3.09
+   * - Lowest virtual ground after five periods (V)
+     - at least -0.3
+     - extracted
+     - -0.082
+     - -0.077
+     - -0.078
+     - -0.085
+
+The phase generator's rows have no analog corner:
+
+================================================================ =========== =========================
+Figure                                                           Limit       Result (source)
+================================================================ =========== =========================
+Logic testbench failures                                         0           0 (RTL with the model)
+Outputs unknown after reset, Icarus                              0           0 (RTL)
+Routing violations on sky130_fd_sc_hd                            0           0 (routed)
+Worst setup slack, slow and fast Liberty, 5% derate (ns)         at least 0  0.019 (routed, extracted RC)
+Worst hold slack, same (ns)                                      at least 0  0.138 (routed, extracted RC)
+================================================================ =========== =========================
+
+The threshold search brackets each threshold to 3.9 mV and reports the bracket's end farther from
+nominal, so the threshold errors are upper bounds. The stretch goals are an SFDR of 70 dB at tt
+(met, 81.5 dB) and a noise of 150 uV (missed at every corner).
+
+.. image:: tone_spectrum_tt.png
+   :alt: Spectrum of the 64 held samples at tt
+
+The spectrum above is that of the 64 held samples of the tone record at tt, in dB against the
+signal. This plot and the two below were drawn by ``make plots`` from the same run. The held output in the two stretched holds of the step testbench at tt settles as shown
+below: the dashed line is the end of the 37.5 ns hold and the dotted line the 1 mV row.
+
+.. image:: settling_tt.png
+   :alt: Held-output settling at tt
+
+The threshold errors of all 30 mismatch samples at each corner:
+
+.. image:: threshold_spread.png
+   :alt: Threshold error by corner
+
+Model
+~~~~~
+
+The model takes these parameters from the model testbench at each corner (same run). The
+capacitors are the drawn unit counts of the array times the capacitance of one unit measured at
+the corner, with a fixed-seed mismatch draw from the kit's coefficient. The wiring capacitance of
+the extracted array is not in the model. The thresholds come from a search that resolves 4.9 mV.
+
+============================================ ========= ========= ========= =========
+Parameter                                    tt        ss_hot    ss_cold   ff_cold
+============================================ ========= ========= ========= =========
+Cs / Cfs = Cff (pF)                          2.00/1.00 2.26/1.13 2.26/1.13 1.76/0.88
+Virtual-ground capacitance Cp (pF)           1.40      1.36      1.45      1.47
+A0, hold / residue                           4347/3172 4005/2850 5633/4108 4339/3235
+Unity-gain frequency, hold / residue (MHz)   144/148   113/116   153/158   199/204
+Second pole, hold / residue (MHz)            109/107   95/92     129/124   129/128
+Differential slew rate (V/us)                110       96        97        128
+Output noise, hold / residue (uV rms)        133/138   136/139   108/112   125/132
+Comparator thresholds (mV)                   +-251.5   +-251.5   +-251.5   +-251.5
+============================================ ========= ========= ========= =========
+
+The model's own settling error is 0.001 to 0.033 mV, so the agreement row mostly measures the
+transistors' 0.08 to 0.12 mV (slow tails, and ph_s opening before the final value is read). The
+model has no charge injection.
 
 Verification
 ------------

@@ -85,10 +85,33 @@ cells with no layout, and the loop testbench needs the bootstrapped switches. Th
 therefore listed in `signoff/pending` with a reason that starts with "tool:", and pm_hold on the
 extracted core is judged in `signoff/smdac.toml`, where every row runs on the extracted core.
 
+## Model and phase generator
+
+The real-number model in `model/` describes one sample period of the stage in SystemVerilog: kT/C
+sampling noise, the charge transfer from Cs to Cfs + Cff with finite gain, slew and two-pole
+settling, the virtual-ground capacitance in the feedback factor, the comparators with their
+thresholds, the residue with the capacitors as drawn and a fixed-seed mismatch draw, and the
+opamp noise per phase from .noise. The model testbench (`python3 -m nectar.model`, a command
+testbench of `signoff/smdac.toml`) measures those parameters at each corner from the same
+netlists as the transistor testbenches, runs a three-period transistor step with its own phase
+sources, and runs the model in Verilator with the phase generator: a full-scale step for the
+settling agreement and 1024 samples of a -1 dBFS tone at 9.209 MHz for the SNDR, with an ideal
+9-bit backend and 1.5-bit correction.
+
+The phase generator has a self-checking Verilator testbench with the model (`tb/logic_bench.sv`).
+It checks every pair of phases for overlap and order, one DAC select in each psa, the code
+against the comparator decisions, comparator outputs that change around the capture edge, and
+reset in mid-run. A reset test in Icarus (`tb/reset_test.sv`) fails on any unknown output after
+reset. `flow/` takes the phase generator through the stock OpenROAD flow on sky130_fd_sc_hd at
+160 MHz with CORNERS = slow fast, and `flow/timing.tcl` times the routed block with its extracted
+RC at the slow and the fast Liberty, one at a time, with a 5% derate. The comparator loop is
+timed as one path from the strobe register through the comparators, which the decision testbench
+bounds at 0.5 to 1.2 ns.
+
 ## Results
 
 Every figure below comes from the CI run `signoff run signoff/smdac.toml` of this design
-(RUNREF), with ngspice 45 and the kit's models. The core is simulated from its extracted netlist,
+(`.ci/run` on a clean clone of commit 580e0c8, limited to two cores), with ngspice 45 and the kit's models. The core is simulated from its extracted netlist,
 and the bootstrapped switches, comparators and phase drivers from their xschem netlists with
 estimated wire loads. signoff labels such a run "schematic", because part of it is, and this
 table calls it extracted. The model rows come from the real-number model with its parameters
@@ -99,7 +122,7 @@ trtol = 3 (the testbenches' comments give the comparisons that chose them).
 | Figure | Limit | Source | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
 | Held-output settling error after a full-scale step (mV) | at most 1.0 | extracted | 0.17 | 0.17 | 0.15 | 0.16 |
-| Hold-phase SFDR, -1 dBFS at 9.21875 MHz (dB) | at least 64 (70 stretch at tt) | extracted | 81.5 | 69.7 | 79.9 | 82.7 |
+| Hold-phase SFDR, -1 dBFS at 9.21875 MHz (dB) | at least 64 (70 stretch at tt) | extracted | 81.5 | 69.6 | 79.9 | 82.7 |
 | Function errors, tone record | 0 at tt | extracted | 0 |  |  |  |
 | Function errors, level and step sequence (all three codes seen) | 0 | extracted | 0 | **1** | 0 | 0 |
 | Input-referred noise, estimate (uV rms) | at most 220 (150 stretch) | extracted | 183 | 193 | 155 | 168 |
@@ -146,7 +169,7 @@ and holds a fixed value while the next input steps from -FS to +FS. The SFDR, po
 figures of the tone testbench come from 64 held samples of a -1 dBFS tone at 9.21875 MHz (59
 cycles in 64 samples), after 10 sample periods to settle, with the phase generator in the loop.
 Each residue is judged when the next stage's track switch opens. Its spectrum at tt is shown
-below (written by `python3 -m nectar.tone` in the same run).
+below (drawn by `make plots` from the same run).
 
 ![Spectrum of the held samples at tt](doc/tone_spectrum_tt.png)
 
@@ -177,7 +200,9 @@ crossings of the specified process, supply, temperature and passive ranges that 
 sign-off corners leave out. CI does not run them. The configuration in `crossed/` is generated
 from `signoff/smdac.toml` and its limits by `crossed/generate.py`, and the table is written to
 `build/crossed/table.md`. The table below was written by `python3 -m nectar.crossed` from runs
-made by the rules of `make crossed`, four at a time, with the core extracted.
+made by the rules of `make crossed`, four at a time, with the core extracted. They were made
+before the step testbench moved from trtol = 3 to 7, the start-up run from 3.5 to 2.5 us and the
+threshold search from 7 to 5 bisection steps, and were not made again since.
 
 | Figure | Limit | ff_hot_1v71 | sf_cold_1v71 | fs_cold_1v71 | sf_hot_1v89 | fs_hot_1v89 | tt_rc_high | tt_rc_low | ss_hot_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -221,35 +246,41 @@ same -FS residue as at ss_hot, listed in `signoff/pending`.
 
 ## Simulation time
 
-CPU minutes of each testbench in the CI run above, one thread each, read from the process table
-every 3 s while up to eight runs shared eight cores (with other work on the machine, so wall time
-is longer than alone):
+`.ci/run` on a clean clone of commit 580e0c8, with an empty HOME and limited to two cores
+(`taskset -c 0,1`, so signoff ran two jobs at a time), took 76 minutes of wall time and
+148.8 CPU minutes (146.2 user, 2.5 system) by `time`, within the budget of 150. Both
+configurations ended `SIGNOFF OPEN`. The CPU minutes of each testbench below were read from the
+process table every 2 s (one ngspice thread a run), so runs shorter than that are missed and
+the shares add up to 140.6.
 
 | Testbench | tt | ss_hot | ss_cold | ff_cold | All corners |
 |---|---|---|---|---|---|
-| tone | 12.7 | 12.6 | 12.9 | 13.5 | 51.8 |
-| threshold, 30 samples | 4.5 | 8.2 | 6.8 | 8.9 | 28.4 |
-| step | 5.3 | 5.3 | 5.5 | 5.6 | 21.7 |
-| startup | 5.1 | 4.9 | 5.0 | 5.2 | 20.2 |
-| mismatch, 30 samples | 5.1 | 3.0 | 4.5 | 6.4 | 18.9 |
-| stress | 1.0 | 0.9 | 1.0 | 1.0 | 4.0 |
-| loop | 0.5 | 0.5 | 0.5 | 0.9 | 2.3 |
-| noise | 0.3 | 0.3 | 0.5 | 0.7 | 1.8 |
-| ron | under 0.1 | under 0.1 | under 0.1 | under 0.1 | 0.1 |
-| planted faults (loop testbench at four corners, three faults) | | | | | 5.5 |
-| pytest and measurement scripts | | | | | 1.2 |
+| tone | 9.1 | 8.5 | 8.3 | 16.2 | 42.1 |
+| mismatch, 30 samples | 4.1 | 3.8 | 5.3 | 7.0 | 20.1 |
+| threshold, 30 samples | 4.5 | 4.3 | 4.4 | 6.3 | 19.5 |
+| step | 3.9 | 3.3 | 4.2 | 7.4 | 18.7 |
+| startup | 3.2 | 3.2 | 2.9 | 2.9 | 12.3 |
+| model | 1.2 | 1.0 | 1.1 | 1.9 | 5.1 |
+| stress | 0.8 | 0.8 | 0.7 | 0.7 | 3.0 |
+| noise | 0.5 | 0.5 | 0.6 | 0.9 | 2.4 |
+| loop | 0.4 | 0.4 | 0.4 | 0.6 | 1.7 |
+| decision | 0.3 | 0.3 | 0.3 | 0.3 | 1.1 |
+| ron | under 0.1 | under 0.1 | under 0.1 | under 0.1 | under 0.1 |
+| flow (no corners) | | | | | 3.2 |
+| logic testbench and reset test (no corners) | | | | | 0.4 |
+| planted faults (five in `signoff/smdac.toml`, one in the core's) | | | | | 7.5 |
+| drawn core: DRC, LVS, extraction and the loop testbench | | | | | 2.0 |
+| builds, pytest and measurement scripts | | | | | 1.4 |
 
-`time .ci/run` gave 161.6 CPU minutes (159.5 user, 2.1 system) and 43 minutes of wall time for
-the builds, pytest and `signoff run signoff/smdac.toml`. The run of `signoff/smdac_core.toml`
-(DRC, LVS, extraction, the loop testbench at four corners and the layout fault) took 2.1 CPU
-minutes and ended `SIGNOFF OPEN`. CI therefore takes about 164 CPU minutes, over the budget of
-150. The excess comes from the tone
-testbench, which needs 7.5 us of the whole stage at every corner at about 12 time points a
-nanosecond, and from the two 30-sample testbenches, whose operating points need gmin stepping.
-On a 2-core machine the run takes about 85 minutes.
+The tone testbench needs 7.5 us of the whole stage. At ff_cold the step and tone runs take about
+twice as long as at the other corners, because the truncation tolerance that saves a third of
+their time elsewhere costs Newton iterations there (single `signoff sim` runs of the tone
+testbench at ff_cold took 14.3 CPU minutes with trtol = 3 and 19.0 with trtol = 12). A run on
+eight cores of the commit before, whose two fault patches did not apply, took 21 minutes of wall
+time and 143 CPU minutes without those two faults and without the drawn-core configuration.
 
 `signoff run --release` also plants the crossed-input-plate fault, which reruns the step
-testbench at every corner and adds about 22 CPU minutes.
+testbench at every corner and adds about 19 CPU minutes.
 
 ## Departures from the architecture
 
