@@ -5,11 +5,10 @@ import json
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-from .post import progress
+from .post import last_lines, progress, run_logged
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
@@ -73,15 +72,9 @@ def worst(values):
 
 def tool(command, log, environment=None):
     """Run one tool, keep its output in log, and return it with the CPU seconds."""
-    before = os.times()
-    with open(log, "w") as stream:
-        result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, env=environment)
-    after = os.times()
-    cpu = after.children_user + after.children_system - before.children_user - before.children_system
-    text = Path(log).read_text(errors="replace")
-    if result.returncode != 0:
-        tail = "\n".join(text.splitlines()[-20:])
-        raise FlowError(f"{Path(command[0]).name} exited with {result.returncode}, see {log}:\n{tail}")
+    code, text, cpu = run_logged(command, log, environment=environment)
+    if code != 0:
+        raise FlowError(f"{Path(command[0]).name} exited with {code}, see {log}:\n{last_lines(text)}")
     return text, cpu
 
 

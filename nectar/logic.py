@@ -3,11 +3,10 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from .post import progress
+from .post import last_lines, progress, run_logged
 
 ROOT = Path(__file__).resolve().parent.parent
 PHASE_GEN = ROOT / "rtl" / "phase_gen.sv"
@@ -35,16 +34,10 @@ def figure(text, name):
 
 def run(command, log, folder):
     """Run one tool step, keep its output in log, and return the output."""
-    before = os.times()
-    with open(log, "w") as stream:
-        result = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    after = os.times()
-    cpu = after.children_user + after.children_system - before.children_user - before.children_system
+    code, text, cpu = run_logged(command, log, folder)
     progress(f"logic: {Path(command[0]).name} done in {cpu:.1f} s CPU")
-    text = Path(log).read_text(errors="replace")
-    if result.returncode != 0:
-        tail = "\n".join(text.splitlines()[-20:])
-        raise LogicError(f"{Path(command[0]).name} exited with {result.returncode}, see {log}:\n{tail}")
+    if code != 0:
+        raise LogicError(f"{Path(command[0]).name} exited with {code}, see {log}:\n{last_lines(text)}")
     return text
 
 

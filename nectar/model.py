@@ -3,7 +3,6 @@
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ import numpy as np
 
 from . import backend, loopfit, phases, settling, wrdata
 from .function import MeasureError
-from .post import progress, show
+from .post import progress, run_logged, show
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -96,13 +95,11 @@ def child_cpu():
 def run_ngspice(deck, folder):
     """Run a deck in batch mode; any error or a non-zero exit fails."""
     log = deck.with_suffix(".log")
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
+    code, text, _ = run_logged(["ngspice", "-b", deck.name], log, folder)
     progress(f"model: {deck.name} done, {child_cpu():.1f} s CPU so far")
     errors = ERROR_LINE.findall(text)
-    if done.returncode != 0 or errors:
-        first = next((match.group(0) for match in ERROR_LINE.finditer(text)), f"exit code {done.returncode}")
+    if code != 0 or errors:
+        first = next((match.group(0) for match in ERROR_LINE.finditer(text)), f"exit code {code}")
         raise CommandError(f"ngspice failed on {deck.name}: {first.strip()[:160]} (see {log})")
     return text
 
@@ -276,9 +273,8 @@ def run_model(binary, folder, parameter_file):
     record = folder / "model.dat"
     command = [str(binary), f"+params={parameter_file.name}", f"+out={record.name}", f"+samples={RECORD}",
                f"+warmup={WARMUP}", f"+tone_bin={TONE_BIN}", f"+amplitude={AMPLITUDE:.6f}"]
-    with open(folder / "model.log", "w") as log:
-        done = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
+    code, _, _ = run_logged(command, folder / "model.log", folder)
+    if code != 0:
         raise CommandError(f"the model run failed (see {folder / 'model.log'})")
     progress(f"model: model run done, {child_cpu():.1f} s CPU so far")
     return backend.read(record)

@@ -1,6 +1,7 @@
 """Common frame of the bench post scripts."""
 
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -37,3 +38,17 @@ def main(measure):
     for name, value in figures.items():
         print(f"{name} = {show(value)}")
     return 0
+
+
+def run_logged(command, log, folder=None, environment=None):
+    """Run one tool with its output in log; return its exit code, the output and the CPU seconds."""
+    before = os.times()
+    with open(log, "w") as stream:
+        result = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT, env=environment)
+    after = os.times()
+    cpu = after.children_user + after.children_system - before.children_user - before.children_system
+    return result.returncode, Path(log).read_text(errors="replace"), cpu
+
+
+def last_lines(text, count=20):
+    return "\n".join(text.splitlines()[-count:])
