@@ -1,9 +1,10 @@
 """Two-pole equivalent of a measured loop gain."""
 
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
+
+from . import wrdata
 
 
 class FitError(Exception):
@@ -12,24 +13,10 @@ class FitError(Exception):
 
 def read(path, names):
     """Columns of an ngspice wrdata file of an AC run, by name, frequency first."""
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if not lines or lines[0][0].lower() != "frequency":
-        raise FitError(f"{path}: no header line starting with frequency")
-    header = [name.lower() for name in lines[0]]
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise FitError(f"{path}: missing column(s) {', '.join(missing)}")
     try:
-        table = np.array([[float(word) for word in words] for words in lines[1:]])
-    except ValueError:
-        raise FitError(f"{path}: a line is garbled") from None
-    if table.ndim != 2 or table.shape[1] != len(header) or len(table) < 2:
-        raise FitError(f"{path}: lines of unequal length, or fewer than two")
-    columns = {name: table[:, header.index(name)] for name in ("frequency", *names)}
-    return columns
+        return wrdata.read(path, names, scale="frequency")
+    except wrdata.DataError as error:
+        raise FitError(str(error)) from None
 
 
 @dataclass

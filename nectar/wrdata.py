@@ -18,8 +18,8 @@ def normalise(name):
     return match[1] if match else name
 
 
-def read(path, required=()):
-    """Read a wrdata file with one time column into named arrays."""
+def read(path, required=(), scale="time"):
+    """Read a wrdata file with one scale column (time, or frequency of an AC run) into named arrays."""
     path = Path(path)
     if not path.is_file():
         raise DataError(f"{path}: no such file")
@@ -29,8 +29,8 @@ def read(path, required=()):
 
     # Header of vector names
     names = [normalise(word) for word in lines[0].split()]
-    if names[0] != "time":
-        raise DataError(f"{path}: first column is {names[0]!r}, expected time")
+    if names[0] != scale:
+        raise DataError(f"{path}: first column is {names[0]!r}, expected {scale}")
     if len(set(names)) != len(names):
         raise DataError(f"{path}: repeated column names in {lines[0].strip()!r}")
 
@@ -53,11 +53,11 @@ def read(path, required=()):
         raise DataError(f"{path}: fewer than two data lines")
     table = np.array(rows)
 
-    # Time must not run backwards (ngspice repeats breakpoint times)
+    # The scale must not run backwards (ngspice repeats breakpoint times)
     steps = np.diff(table[:, 0])
     if np.any(steps < 0):
         line = int(np.argmax(steps < 0)) + 3
-        raise DataError(f"{path}: time decreases at line {line}")
+        raise DataError(f"{path}: {scale} decreases at line {line}")
 
     data = {name: table[:, index] for index, name in enumerate(names)}
     missing = [name for name in required if name not in data]
