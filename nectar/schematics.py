@@ -3,9 +3,10 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from .post import run_logged
 
 MATCH = "Final result: Circuits match uniquely."
 PROPERTY_ERRORS = "Property errors were found."
@@ -84,9 +85,8 @@ def netgen(reference, drawn, cell, work, setup):
     report = work / f"{cell}.lvs.txt"
     report.unlink(missing_ok=True)
     command = ["netgen", "-batch", "lvs", f"{old.name} {cell}", f"{new.name} {cell}", str(setup), report.name]
-    with open(work / f"{cell}.netgen.log", "w") as log:
-        result = subprocess.run(command, cwd=work, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0 or not report.exists():
+    code, _, _ = run_logged(command, work / f"{cell}.netgen.log", work)
+    if code != 0 or not report.exists():
         raise NetlistError(f"netgen failed, see {work / (cell + '.netgen.log')}")
     return report.read_text()
 
