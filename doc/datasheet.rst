@@ -173,8 +173,9 @@ Bootstrapped switches
 
 Every switch that passes a mid-rail node is a bootstrapped NMOS, because at ss_cold neither a plain
 NMOS nor a plain PMOS conducts near 0.9 V. Each keeps its gate-discharge path on the switched
-node's side, so no device sees more than 1.95 V between any two terminals, the range of the
-kit's 1.8 V device models.
+node's side, so in steady operation no device sees more than 1.95 V between any two terminals,
+the range of the kit's 1.8 V device models. At the first pd after a reset held with the supplies
+up, the outputs start at VDDA, the pd switch lifts them above VDDA, and a device exceeds 1.95 V.
 
 .. image:: boot_switch_schematic.png
    :alt: Bootstrapped switch schematic
@@ -333,7 +334,7 @@ same corner. Rows held at one corner leave the others empty.
      - 34
      - 25
      - 15
-   * - Largest bootstrapped-switch device voltage (V)
+   * - Largest bootstrapped-switch device voltage in steady operation (V)
      - at most 1.95
      - schematic
      - 1.845
@@ -497,3 +498,5 @@ Known limits
 * The crossed corners are run by ``make crossed`` and not in CI.
 * VDDD power is not part of the power row and is not reported.
 * The bootstrapped switches, the comparators and the phase drivers are not drawn.
+* The first pd after a reset held with the supplies up lifts the outputs above VDDA, and a
+  bootstrapped-switch device then exceeds 1.95 V. Steady operation stays within it.

@@ -142,7 +142,7 @@ trtol = 3 (the testbenches' comments give the comparisons that chose them).
 | Worst hold slack, same (ns) | at least 0 | routed, extracted RC | 0.138 |  |  |  |
 | Output common mode after start-up, from the references' mean (mV) | -10 to 10 (own row) | extracted | 1.8 | -3.6 | -2.4 | 6.1 |
 | Input switch on-resistance over 0.4 to 1.4 V (ohm) | at most 40 (own row) | schematic | 25 | 34 | 25 | 15 |
-| Largest bootstrapped-switch device voltage (V) | at most 1.95 (own row) | schematic | 1.845 | 1.763 | 1.787 | 1.937 |
+| Largest bootstrapped-switch device voltage in steady operation (V) | at most 1.95 (own row) | schematic | 1.845 | 1.763 | 1.787 | 1.937 |
 | Comparator decision after the strobe, latest (ns) | at most 1.2 (own row) | schematic | 0.87 | 1.15 | 1.03 | 0.66 |
 | Comparator decision after the strobe, earliest (ns) | at least 0.5 (own row) | schematic | 0.68 | 0.87 | 0.85 | 0.52 |
 | Sampling-edge deviation from the grid, step (ps rms) | at most 1 (own row) | extracted | 0.0001 | 0.0002 | 0.0035 | 0.0002 |
@@ -221,7 +221,7 @@ threshold search from 7 to 5 bisection steps, and were not made again since.
 | Time from the next stage's track switch opening to the first DAC switch release, worst sample | at least 1 ns | 3.095 | 3.098 | 3.086 | 3.094 | 3.091 | 3.097 | 3.092 | 3.07 | 3.102 |
 | Lowest virtual-ground voltage, both sides, after the first five sample periods | at least -0.3 V | -0.0846 | -0.0745 | -0.0732 | -0.1008 | -0.1031 | -0.0967 | -0.0702 | -0.0596 | -0.1327 |
 | Output common mode after start-up, less the mean of the references | -10 to 10 mV | 3.845 | 0.084 | 1.717 | 1.748 | 5.486 | 2.229 | 1.09 | -4.56 | 7.098 |
-| Largest gate-source, gate-drain or drain-source voltage of any bootstrapped switch device, the 1.8 V devices' model range | at most 1.95 V | 1.761 | 1.765 | 1.767 | 1.934 | 1.943 | 1.843 | 1.848 | 1.796 | 1.932 |
+| Largest bootstrapped-switch device voltage in steady operation (V) | at most 1.95 V | 1.761 | 1.765 | 1.767 | 1.934 | 1.943 | 1.843 | 1.848 | 1.796 | 1.932 |
 
 | Crossing | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -303,8 +303,8 @@ design failure notes:
 - The DAC selects clear on the falling clock edge in tick 6, about 3.1 ns after the next stage's
   track switch opens, instead of on the edge that ends psa.
 - Each bootstrapped switch keeps its gate-discharge path on the bottom plate, so no device sees
-  more than 1.95 V, and the output and first-stage shorts are two halves, each boosted from its
-  own side. The five switch sizes are one parametrised schematic.
+  more than 1.95 V in steady operation (the first pd after a reset exceeds it), and the output and
+  first-stage shorts are two halves, each boosted from its own side. The five switch sizes are one parametrised schematic.
 - Cc is 3.2 pF, and a 1.5 pF capacitor from each output to ground limits the output stage's
   noise bandwidth.
 - During reset every phase is low, so the operating point at the start of a testbench has no
