@@ -1,134 +1,130 @@
 Sub-ADC threshold search
 .include $ROOT/spice/sub_adc.spice
+.include $ROOT/benches/sub_adc_env.inc
 
 .param vdd=1.8 vddd=1.8
 
-* supplies
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
+* held value and residue, set between periods by the search below
+vheld held 0 0
+vresidue residue 0 0
 
-* references, as from a buffer
-vrefp refp_src 0 1.4
-rrefp refp_src vrefp 50
-vrefn refn_src 0 0.4
-rrefn refn_src vrefn 50
-vcmi cmi_src 0 0.45
-rcmi cmi_src vcmi 50
-
-* bias reference, 20 uA sunk
-xmbias ibias ibias vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ibias ibias 0 20u
-
-* phases, one tick of 6.25 ns
-vpd pd_src 0 pulse({vddd} 0 6.25n 0.15n 0.15n 100n 200n)
-rpd pd_src pd_in 200
-xdrive_pd pd_in pd pd_b vddd 0 phase_driver
-vph ph_src 0 pulse(0 {vddd} 12.5n 0.15n 0.15n 37.35n 200n)
-rph ph_src ph_in 200
-xdrive_ph ph_in ph ph_b vddd 0 phase_driver
-vstrobe strobe_src 0 pulse(0 {vddd} 50n 0.15n 0.15n 6.1n 200n)
-rstrobe strobe_src strobe_in 200
-xdrive_strobe strobe_in strobe strobe_b vddd 0 phase_driver
-
-* held output, zero while pd shorts the outputs
-voutp voutp_src 0 pulse(0.9 0.9 7n 2n 2n 1u 2u)
-routp voutp_src voutp 100
-voutn voutn_src 0 pulse(0.9 0.9 7n 2n 2n 1u 2u)
-routn voutn_src voutn 100
-cloadp voutp 0 1p
-cloadn voutn 0 1p
-
-xsub_adc voutp voutn vrefp vrefn vcmi pd pd_b ph ph_b strobe ibias comp_p comp_n vdda 0 sub_adc
+* The search resolves fractions of a millivolt on the preamp inputs. At reltol = 1e-3 the
+* thresholds moved by up to 5 mV with the time step. Runs at 1e-5 with 0.2 ns steps put the
+* thresholds of six samples at the four corners inside the brackets found at 2e-4.
+.options reltol=2e-4 klu
 
 .control
 set failed = 0
 save comp_p comp_n vdda
 
-* Bisect each threshold within 62.5 mV of its nominal value, 5 steps to a 3.9 mV bracket. For a
-* threshold inside the window these are the last 5 steps of a 7-step search over half the full
-* scale. A threshold outside it never trips both ways, which fails the run. The error is taken at
-* the bracket's end farther from nominal, so it is never read low.
-foreach sign 1 -1
-  let low = $sign / 4 - 0.0625
-  let high = $sign / 4 + 0.0625
-  set low = "$&low"
-  set high = "$&high"
-  set seen_one = 0
-  set seen_zero = 0
-  set count = 0
-  while $count < 5
-    let middle = ($low + $high) / 2
-    let plus = 0.9 + middle / 2
-    let minus = 0.9 - middle / 2
-    set middle = "$&middle"
-    set plus = "$&plus"
-    set minus = "$&minus"
-    alter @voutp[pulse] = [ 0.9 $plus 7n 2n 2n 1u 2u ]
-    alter @voutn[pulse] = [ 0.9 $minus 7n 2n 2n 1u 2u ]
-    tran 0.2n 53.2n
-    meas tran decision_p find v(comp_p) at=53.1n
-    meas tran decision_n find v(comp_n) at=53.1n
-    meas tran supply find v(vdda) at=53.1n
-    if $sign > 0
-      let decision = decision_p
+* Bisect both thresholds within 62.5 mV of nominal, 5 steps each to a 3.9 mV bracket, in one
+* run of 11 sample periods. Period 0 holds zero, and the two searches take turns after it, so
+* every tested decision follows a whole period with its own pd, ph, strobe and residue. The
+* residue of each period is 2 v_held - D Vref with the tested comparator's decision. A threshold
+* outside the window never trips both ways, which fails the run. The error is taken at the
+* bracket's end farther from nominal, so it is never read low.
+let steps = 5
+let periods = 2 * steps + 1
+let low = vector(2)
+let high = vector(2)
+let seen_one = vector(2)
+let seen_zero = vector(2)
+let low[0] = 0.25 - 0.0625
+let high[0] = 0.25 + 0.0625
+let low[1] = -0.25 - 0.0625
+let high[1] = -0.25 + 0.0625
+let seen_one = 0 * seen_one
+let seen_zero = 0 * seen_zero
+
+* stops: held value before each ph, decision 3.1 ns after each strobe and again at its end
+let period = 1
+while period < periods
+  let held_stop = 100n * period + 15n
+  let capture_stop = 100n * period + 59.35n
+  let late_stop = 100n * period + 62n
+  stop when time = $&held_stop
+  stop when time = $&capture_stop
+  stop when time = $&late_stop
+  let period = period + 1
+end
+let stop_time = 100n * (periods - 1) + 62.1n
+tran 2n $&stop_time
+
+let period = 1
+while period < periods
+  let search = 1 - period % 2
+  let sign = 1 - 2 * search
+  let middle = (low[search] + high[search]) / 2
+  alter vheld dc = $&middle
+  resume
+
+  * decision of the tested comparator where the phase generator takes it
+  let last = length(time) - 1
+  let supply = vdda[last]
+  if search = 0
+    let decision = comp_p[last]
+  else
+    let decision = comp_n[last]
+  end
+  resume
+
+  * A held value within a fraction of a millivolt of the threshold can still be deciding then. The
+  * search takes the decision at the end of the strobe in that case, and fails without one.
+  if decision > 0.2 * supply and decision < 0.8 * supply
+    let last = length(time) - 1
+    if search = 0
+      let decision = comp_p[last]
     else
-      let decision = decision_n
+      let decision = comp_n[last]
     end
-    if decision > 0.8 * supply
-      set seen_one = 1
-      if $sign > 0
-        set high = $middle
-      else
-        set low = $middle
-      end
+  end
+  if decision > 0.8 * supply
+    let seen_one[search] = 1
+    let tripped = 1
+  else
+    if decision < 0.2 * supply
+      let seen_zero[search] = 1
+      let tripped = 0
     else
-      if decision < 0.2 * supply
-        set seen_zero = 1
-        if $sign > 0
-          set low = $middle
-        else
-          set high = $middle
-        end
-      else
-        echo "Error: a comparator output is not a logic level 3.1 ns after the strobe"
-        set failed = 1
-        break
-      end
+      echo "Error: a comparator output is not a logic level at the end of the strobe"
+      set failed = 1
+      break
     end
-    let count = $count + 1
-    set count = "$&count"
   end
 
-  * The search must have seen both decisions, or the comparator never tripped.
-  if $seen_one = 0
+  * narrow the bracket and set the residue of this period
+  if tripped = 1 - search
+    let high[search] = middle
+  else
+    let low[search] = middle
+  end
+  let residue = 2 * middle - sign * tripped
+  alter vresidue dc = $&residue
+  resume
+  let period = period + 1
+end
+
+* The search must have seen both decisions, or the comparator never tripped.
+if $failed = 0
+  if seen_one[0] = 0 or seen_one[1] = 0
     echo "Error: a comparator never went high"
     set failed = 1
   end
-  if $seen_zero = 0
+  if seen_zero[0] = 0 or seen_zero[1] = 0
     echo "Error: a comparator never went low"
     set failed = 1
-  end
-  let found = 500 * ($low + $high)
-  let bound = abs(1000 * $low - 250 * $sign)
-  if abs(1000 * $high - 250 * $sign) > bound
-    let bound = abs(1000 * $high - 250 * $sign)
-  end
-  if $sign > 0
-    set threshold_p = "$&found"
-    set bound_p = "$&bound"
-  else
-    set threshold_n = "$&found"
-    set bound_n = "$&bound"
   end
 end
 
 if $failed = 0
-  let threshold_p_mv = $threshold_p
-  let threshold_n_mv = $threshold_n
-  let threshold_error_mv = $bound_p
-  if $bound_n > threshold_error_mv
-    let threshold_error_mv = $bound_n
-  end
+  let threshold_p_mv = 500 * (low[0] + high[0])
+  let threshold_n_mv = 500 * (low[1] + high[1])
+  let bound = vector(4)
+  let bound[0] = abs(1000 * low[0] - 250)
+  let bound[1] = abs(1000 * high[0] - 250)
+  let bound[2] = abs(1000 * low[1] + 250)
+  let bound[3] = abs(1000 * high[1] + 250)
+  let threshold_error_mv = vecmax(bound)
   print threshold_p_mv threshold_n_mv threshold_error_mv
 end
 .endc
