@@ -42,7 +42,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 80 1680 0 0 {name=MPD1 W=1 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 80 1920 0 0 {name=MND1 W=0.42 L=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 80 1920 0 0 {name=MND1 W=0.42 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -55,11 +55,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 380 1920 0 0 {name=MNE1 W=0.42 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 780 1680 0 0 {name=MPD2 W=1 L=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 780 1680 0 0 {name=MPD2 W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 780 1920 0 0 {name=MND2 W=0.42 L=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 780 1920 0 0 {name=MND2 W=0.42 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -76,7 +76,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1480 1680 0 0 {name=MPD3 W=1 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 1920 0 0 {name=MND3 W=0.42 L=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1480 1920 0 0 {name=MND3 W=0.42 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -89,11 +89,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 1780 1920 0 0 {name=MNE3 W=0.42 L=0.15 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2180 1680 0 0 {name=MPD4 W=1 L=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2180 1680 0 0 {name=MPD4 W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2180 1920 0 0 {name=MND4 W=0.42 L=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2180 1920 0 0 {name=MND4 W=0.42 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -152,15 +152,15 @@ C {sky130_fd_pr/nfet_01v8.sym} 780 520 0 0 {name=MNS W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1630 80 0 0 {name=ML0 W=4 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1630 80 0 0 {name=ML0 W=6 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1430 210 0 0 {name=ML1 W=2 L=0.3 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1430 210 0 0 {name=ML1 W=3 L=0.3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1870 210 0 1 {name=ML2 W=2 L=0.3 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1870 210 0 1 {name=ML2 W=3 L=0.3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -196,7 +196,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2270 500 0 1 {name=MLR4 W=0.42 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2580 80 0 0 {name=MPQ1 W=2 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 2580 80 0 0 {name=MPQ1 W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -204,7 +204,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 2580 190 0 0 {name=MPQ2 W=2 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2580 480 0 0 {name=MNQ1 W=0.5 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 2580 480 0 0 {name=MNQ1 W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -212,7 +212,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2780 480 0 0 {name=MNQ2 W=0.5 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3420 80 0 1 {name=MPQB1 W=2 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 3420 80 0 1 {name=MPQB1 W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -220,7 +220,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 3420 190 0 1 {name=MPQB2 W=2 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3420 480 0 1 {name=MNQB1 W=0.5 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 3420 480 0 1 {name=MNQB1 W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -627,16 +627,17 @@ T {C1 unit, 10 fF} 100 780 0 0 0.2 0.2 {}
 T {Ct = C1/8} 1475 780 0 0 0.2 0.2 {}
 T {C1 unit, 10 fF} 100 1180 0 0 0.2 0.2 {}
 T {Ct = C1/8} 1475 1180 0 0 0.2 0.2 {}
-T {about 1 ns, after the
-reset and the strobe} 115 1725 0 0 0.2 0.2 {}
+T {short device closes the plate switch at once,
+long one opens it after the reset and the decision} 115 1725 0 0 0.2 0.2 {}
 T {plain PMOS near vdda} 1575 1075 0 0 0.2 0.2 {}
 T {plain NMOS near vss} 1815 1075 0 0 0.2 0.2 {}
 T {small, injection matched} 2015 955 0 0 0.2 0.2 {}
 T {20 uA from ibias, 1:1} 375 105 0 0 0.2 0.2 {}
 T {area against gate load, offset} 225 255 0 0 0.2 0.2 {}
 T {49 kohm, output CM 0.5 V} 225 525 0 0 0.2 0.2 {}
-T {StrongARM tail} 1675 115 0 0 0.2 0.2 {}
+T {StrongARM tail, decision within 1.2 ns} 1675 115 0 0 0.2 0.2 {}
 T {low input CM, so PMOS} 1465 232 0 0 0.2 0.2 {}
 T {reset low} 1285 545 0 1 0.2 0.2 {}
-T {NOR} 2625 125 0 0 0.2 0.2 {}
+T {NOR, small gates on oa and ob} 2625 125 0 0 0.2 0.2 {}
 T {output buffer} 3725 195 0 0 0.2 0.2 {}
+T {L = 4 um: PMOS switches open as late as NMOS ones} 815 2025 0 0 0.2 0.2 {}
