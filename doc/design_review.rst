@@ -198,3 +198,8 @@ The cases below were found and fixed.
      - minor
      - vcmref has its own low-Vdsat mirror and tracks the control level.
      - ``cm_offset`` row, within 10 mV at every corner.
+   * - Threshold plates closed up to 4.1 ns into the one-tick pd, so their kick stayed on the
+       preamp inputs: 50.8 mV at ss_hot.
+     - serious
+     - Plate switches close at once and open late.
+     - ``threshold`` row, timed by the phase table.

@@ -224,9 +224,13 @@ Reference read in the psa kick
    reference pins. Vref is now read at the psa fall.
 
 Threshold search sensitive to the solver
-   KLU, a 1 ns step cap or reltol = 1e-4 moved single threshold samples by up to 8 mV, and the step
-   cap left two comparators undecided. The threshold testbench keeps the default solver and
-   tolerance, and its bisection starts from a +-62.5 mV window (the last seven of the nine steps).
+   While the plate kick was still on the preamp inputs at the end of pd, KLU, a 1 ns step cap or
+   reltol = 1e-4 moved single threshold samples by up to 8 mV. With the kick gone, reltol = 1e-3
+   still moved the thresholds by up to 5 mV with the time step, because the search resolves a
+   fraction of a millivolt on the preamp inputs. The testbench runs at reltol = 2e-4 with KLU and
+   a 2 ns step cap, and runs at 1e-5 with 0.2 ns steps put the thresholds of six samples at the
+   four corners inside its brackets. A comparator still deciding 3.1 ns after the strobe is read
+   again at the end of the strobe.
 
 Tone bench time-out
    At ss_cold and ff_cold the tone bench had not finished after the default 30 minutes while
@@ -320,13 +324,37 @@ Comparator threshold moved outward
    decision. Slow inverters on the plate switch gates now open the reset first and move the
    release after the decision.
 
+Threshold plates closed late in pd
+   The slow inverters that put the plate switches' release after the reset and the decision
+   delayed their turn-on as much. At ss_hot the PMOS plate switches closed 4.1 ns into the
+   6.25 ns pd and the NMOS ones 2.5 ns in. The 1 V plate step kicks the preamp inputs by about
+   0.1 V, and with the reset switch's time constant of about 1.3 ns there, 15 to 18 mV of the kick
+   was still on gp - gn when pd ended. Both thresholds moved inward by 20 to 30 mV, and mismatch
+   in the long delay devices and the reset switches spread the error to 50.8 mV at ss_hot and
+   ss_cold (30 samples). The threshold testbench missed it, because it started with pd high and
+   simulated one truncated period for each bisection step. The device that drives each turn-on
+   edge is now 0.15 um long, so the plates close 0.16 to 0.36 ns into pd or ph. The release edges
+   stay slow, with L = 4 um on the NMOS release devices so that the PMOS switches open as late as
+   the NMOS ones, 1.1 to 1.5 ns after their phase falls at ff_cold and 2.0 to 3.5 ns at the other
+   corners. The testbench now runs whole periods of the phase table, and the worst of 30 samples
+   is 19.5 mV at every corner.
+
+Decision inside a threshold too slow
+   Timed by the phase table, with the outputs shorted in pd, a held value 50 mV inside a
+   threshold was decided in 1.38 ns at ss_hot, and in 1.27 ns once the plates were mended, against
+   1.2 ns. The earlier decision testbench kept the previous held value on the outputs through a
+   100 ns pd, which added its step to the overdrive. A falling decision also passes one more NOR
+   gate of the SR latch than a rising one. A 6 um StrongARM tail, a 3 um latch input pair and
+   1 um NOR devices on oa and ob (smaller PMOS, larger NMOS) give 0.57 to 1.13 ns.
+
 Comparator offset
    An 8/0.3 um preamp pair gave about 8 mV sigma. A 16/0.7 um pair gives about 6 mV, the best
    balance of pair area against its gate load on C1.
 
 Threshold search time
    Each bisection step reloaded the models, and a forced small time step made the search take
-   114 s. The search now alters the pulse sources in place and runs in about 17 s.
+   114 s. The search now runs every step of both thresholds in one transient and sets the levels
+   at stops between periods, in about 8 s.
 
 On-resistance bench
    Forcing a current into an open switch drove its far side to 50 V. The bench now holds 10 mV

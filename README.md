@@ -202,14 +202,16 @@ from `signoff/smdac.toml` and its limits by `crossed/generate.py`, and the table
 `build/crossed/table.md`. The table below was written by `python3 -m nectar.crossed` from runs
 made by the rules of `make crossed`, four at a time, with the core extracted. They were made
 before the step testbench moved from trtol = 3 to 7, the start-up run from 3.5 to 2.5 us and the
-threshold search from 7 to 5 bisection steps, and were not made again since.
+comparator's threshold plates and latch were changed, and were not made again since. The
+threshold row is the exception: it comes from `signoff sim crossed/smdac_crossed.toml threshold`
+at all nine crossings on commit 15df44b, with the present comparator and threshold testbench.
 
 | Figure | Limit | ff_hot_1v71 | sf_cold_1v71 | fs_cold_1v71 | sf_hot_1v89 | fs_hot_1v89 | tt_rc_high | tt_rc_low | ss_hot_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|---|---|---|---|---|---|
 | Held-output settling error at the end of the hold phase after a full-scale step, differential | at most 1 mV | 0.2325 | 0.1618 | 0.1649 | 0.1933 | 0.1956 | 0.1692 | 0.1594 | 0.1684 | 0.1779 |
 | Input-referred noise, differential rms, estimate from .noise plus kT/C | at most 220 uV | 200.1 | 160.7 | 161 | 200.3 | 200.3 | 176.1 | 192.7 | 211.3 | 154 |
 | Input-referred noise, stretch goal | at most 150 uV (stretch) | **200.1 missed** | **160.7 missed** | **161 missed** | **200.3 missed** | **200.3 missed** | **176.1 missed** | **192.7 missed** | **211.3 missed** | **154 missed** |
-| Untrimmed sub-ADC threshold error against +-250 mV, fixed-seed mismatch, worst of 30 samples | at most 50 mV | 19.04 | 23.93 | 16.11 | 17.09 | 31.74 | 16.11 | 24.9 | 23.93 | 15.14 |
+| Untrimmed sub-ADC threshold error against +-250 mV, fixed-seed mismatch, worst of 30 samples | at most 50 mV | 19.53 | 19.53 | 19.53 | 23.44 | 19.53 | 15.63 | 19.53 | 23.44 | 15.63 |
 | Phase margin of the hold loop | at least 60 deg | 66.07 | 65.65 | 65.75 | 66.4 | 66.42 | 68.13 | 64.05 | 63.68 | 68.89 |
 | Phase margin of the residue loop | at least 60 deg | 69.24 | 68.69 | 68.74 | 69.39 | 69.87 | 70.73 | 67.91 | 67.32 | 71.41 |
 | Phase margin of the common-mode feedback loop | at least 50 deg | 62.72 | 63.57 | 62.99 | 63.24 | 62.73 | 64.9 | 61.27 | 61.03 | 65.6 |
@@ -235,9 +237,10 @@ threshold search from 7 to 5 bisection steps, and were not made again since.
 | ss_hot_rc_low | ss | 1.71 | 85 | low, low |
 | ff_cold_rc_high | ff | 1.89 | -40 | high, high |
 
-The step, startup, loop and noise figures come from runs of this design. The threshold, stress
-and ron testbenches hold none of the core, so their figures come from the first crossed run,
-before the last layout and opamp changes. That first run found three faults: the loop and noise testbenches gave no figure at three
+The loop and noise figures come from runs of the core as it is drawn now, and the step and
+startup figures from runs of the whole stage with the earlier comparator. The stress and ron
+testbenches hold none of the core, so their figures come from the first crossed run, before the
+last layout and opamp changes. That first run found three faults: the loop and noise testbenches gave no figure at three
 hot crossings because their boost-node ties let a closed switch fall into its off state, the
 noise testbench left the halves of the two shorts untied (379 uV at fs_cold_1v71), and the hold
 gain was 0.7 to 1.0% low from the layout's wiring capacitance, which gave three function errors at
