@@ -9,53 +9,67 @@ vheld held 0 0
 vresidue residue 0 0
 
 * The search resolves fractions of a millivolt on the preamp inputs. At reltol = 1e-3 the
-* thresholds moved by up to 5 mV with the time step. Runs at 1e-5 with 0.2 ns steps put the
-* thresholds of six samples at the four corners inside the brackets found at 2e-4.
+* thresholds moved by up to 5 mV with the time step. Of 16 thresholds (eight samples, four
+* corners) found to 0.5 mV at 1e-5 with 0.2 ns steps, 13 lay inside the brackets found at 2e-4
+* and three within 0.25 mV of them.
 .options reltol=2e-4 klu
 
 .control
 set failed = 0
 save comp_p comp_n vdda
 
-* Bisect both thresholds within 62.5 mV of nominal, 5 steps each to a 3.9 mV bracket, in one
-* run of 11 sample periods. Period 0 holds zero, and the two searches take turns after it, so
-* every tested decision follows a whole period with its own pd, ph, strobe and residue. The
-* residue of each period is 2 v_held - D Vref with the tested comparator's decision. A threshold
-* outside the window never trips both ways, which fails the run. The error is taken at the
-* bracket's end farther from nominal, so it is never read low.
-let steps = 5
-let periods = 2 * steps + 1
+* Search both thresholds within 62.5 mV of nominal to a bracket of 3.9 mV or less. Each search
+* tests nominal first, then 15.6 mV to the side where the threshold lies, and bisects from there.
+* A threshold within 15.6 mV of nominal takes four steps and any other six. Period 0 holds zero,
+* and the two searches take turns after it, so every tested decision follows a whole period with
+* its own pd, ph, strobe and residue. The residue of each period is 2 v_held - D Vref with the
+* tested comparator's decision. A threshold outside the window never trips both ways, which fails
+* the run. The error is taken at the bracket's end farther from nominal.
+let nominal = vector(2)
 let low = vector(2)
 let high = vector(2)
+let steps = vector(2)
 let seen_one = vector(2)
 let seen_zero = vector(2)
-let low[0] = 0.25 - 0.0625
-let high[0] = 0.25 + 0.0625
-let low[1] = -0.25 - 0.0625
-let high[1] = -0.25 + 0.0625
+let nominal[0] = 0.25
+let nominal[1] = -0.25
+let low = nominal - 0.0625
+let high = nominal + 0.0625
+let steps = 0 * steps
 let seen_one = 0 * seen_one
 let seen_zero = 0 * seen_zero
+let resolution = 0.0039063
 
-* stops: held value before each ph, decision 3.1 ns after each strobe and again at its end
-let period = 1
-while period < periods
-  let held_stop = 100n * period + 15n
-  let capture_stop = 100n * period + 59.35n
-  let late_stop = 100n * period + 62n
-  stop when time = $&held_stop
-  stop when time = $&capture_stop
-  stop when time = $&late_stop
-  let period = period + 1
-end
-let stop_time = 100n * (periods - 1) + 62.1n
-tran 2n $&stop_time
+* at most 13 periods; the run ends at the last decision
+let held_stop = 115n
+stop when time = $&held_stop
+tran 2n 1.3u
 
 let period = 1
-while period < periods
-  let search = 1 - period % 2
+let search = 1
+while period < 13
+  * next search in turn, unless its bracket is already fine
+  let search = 1 - search
+  if high[search] - low[search] < resolution
+    let search = 1 - search
+  end
   let sign = 1 - 2 * search
-  let middle = (low[search] + high[search]) / 2
-  alter vheld dc = $&middle
+  if steps[search] = 0
+    let level = nominal[search]
+  else
+    if steps[search] = 1
+      if high[search] = nominal[search]
+        let level = nominal[search] - 0.015625
+      else
+        let level = nominal[search] + 0.015625
+      end
+    else
+      let level = (low[search] + high[search]) / 2
+    end
+  end
+  alter vheld dc = $&level
+  let capture_stop = 100n * period + 59.35n
+  stop when time = $&capture_stop
   resume
 
   * decision of the tested comparator where the phase generator takes it
@@ -66,11 +80,13 @@ while period < periods
   else
     let decision = comp_n[last]
   end
-  resume
 
   * A held value within a fraction of a millivolt of the threshold can still be deciding then. The
   * search takes the decision at the end of the strobe in that case, and fails without one.
   if decision > 0.2 * supply and decision < 0.8 * supply
+    let late_stop = 100n * period + 62n
+    stop when time = $&late_stop
+    resume
     let last = length(time) - 1
     if search = 0
       let decision = comp_p[last]
@@ -92,16 +108,24 @@ while period < periods
     end
   end
 
-  * narrow the bracket and set the residue of this period
+  * narrow the bracket
   if tripped = 1 - search
-    let high[search] = middle
+    let high[search] = level
   else
-    let low[search] = middle
+    let low[search] = level
   end
-  let residue = 2 * middle - sign * tripped
+  let steps[search] = steps[search] + 1
+  if high[0] - low[0] < resolution and high[1] - low[1] < resolution
+    break
+  end
+
+  * residue of this period, then the next held value
+  let residue = 2 * level - sign * tripped
   alter vresidue dc = $&residue
-  resume
   let period = period + 1
+  let held_stop = 100n * period + 15n
+  stop when time = $&held_stop
+  resume
 end
 
 * The search must have seen both decisions, or the comparator never tripped.
@@ -112,6 +136,10 @@ if $failed = 0
   end
   if seen_zero[0] = 0 or seen_zero[1] = 0
     echo "Error: a comparator never went low"
+    set failed = 1
+  end
+  if high[0] - low[0] > resolution or high[1] - low[1] > resolution
+    echo "Error: the search ran out of periods"
     set failed = 1
   end
 end

@@ -228,9 +228,9 @@ Threshold search sensitive to the solver
    reltol = 1e-4 moved single threshold samples by up to 8 mV. With the kick gone, reltol = 1e-3
    still moved the thresholds by up to 5 mV with the time step, because the search resolves a
    fraction of a millivolt on the preamp inputs. The testbench runs at reltol = 2e-4 with KLU and
-   a 2 ns step cap, and runs at 1e-5 with 0.2 ns steps put the thresholds of six samples at the
-   four corners inside its brackets. A comparator still deciding 3.1 ns after the strobe is read
-   again at the end of the strobe.
+   a 2 ns step cap. Of 16 thresholds found to 0.5 mV at 1e-5 with 0.2 ns steps, 13 lay inside its
+   brackets and three within 0.25 mV of them. A comparator still deciding 3.1 ns after the strobe
+   is read again at the end of the strobe.
 
 Tone bench time-out
    At ss_cold and ff_cold the tone bench had not finished after the default 30 minutes while
@@ -337,7 +337,7 @@ Threshold plates closed late in pd
    stay slow, with L = 4 um on the NMOS release devices so that the PMOS switches open as late as
    the NMOS ones, 1.1 to 1.5 ns after their phase falls at ff_cold and 2.0 to 3.5 ns at the other
    corners. The testbench now runs whole periods of the phase table, and the worst of 30 samples
-   is 19.5 mV at every corner.
+   is 18.6 mV at every corner.
 
 Decision inside a threshold too slow
    Timed by the phase table, with the outputs shorted in pd, a held value 50 mV inside a
@@ -354,7 +354,8 @@ Comparator offset
 Threshold search time
    Each bisection step reloaded the models, and a forced small time step made the search take
    114 s. The search now runs every step of both thresholds in one transient and sets the levels
-   at stops between periods, in about 8 s.
+   at stops between periods. It tests nominal first and then 15.6 mV to one side, so most
+   thresholds take four steps, and a run takes about 6 s.
 
 On-resistance bench
    Forcing a current into an open switch drove its far side to 50 V. The bench now holds 10 mV

@@ -15,42 +15,57 @@ vresidue residue 0 0
 set failed = 0
 save comp_p comp_n vdda
 
-* Bisect each threshold between 0 and 1.25 V of its sign, 8 steps to 4.9 mV, in one run of 17
-* sample periods timed as in the threshold testbench. The model takes any threshold in that
-* range, a misdrawn one too. A threshold outside it never trips both ways, which fails the run.
-let steps = 8
-let periods = 2 * steps + 1
+* Search each threshold between 0 and 1.25 V of its sign to a bracket of 4.9 mV or less, as in
+* the threshold testbench: nominal first, then 15.6 mV to the side where the threshold lies, then
+* bisection. The model takes any threshold in that range, a misdrawn one too. A threshold outside
+* it never trips both ways, which fails the run.
+let nominal = vector(2)
 let low = vector(2)
 let high = vector(2)
+let steps = vector(2)
 let seen_one = vector(2)
 let seen_zero = vector(2)
+let nominal[0] = 0.25
+let nominal[1] = -0.25
 let low[0] = 0
 let high[0] = 1.25
 let low[1] = -1.25
 let high[1] = 0
+let steps = 0 * steps
 let seen_one = 0 * seen_one
 let seen_zero = 0 * seen_zero
+let resolution = 0.0049
 
-* stops: held value before each ph, decision 3.1 ns after each strobe and again at its end
-let period = 1
-while period < periods
-  let held_stop = 100n * period + 15n
-  let capture_stop = 100n * period + 59.35n
-  let late_stop = 100n * period + 62n
-  stop when time = $&held_stop
-  stop when time = $&capture_stop
-  stop when time = $&late_stop
-  let period = period + 1
-end
-let stop_time = 100n * (periods - 1) + 62.1n
-tran 2n $&stop_time
+* at most 21 periods; the run ends at the last decision
+let held_stop = 115n
+stop when time = $&held_stop
+tran 2n 2.1u
 
 let period = 1
-while period < periods
-  let search = 1 - period % 2
+let search = 1
+while period < 21
+  * next search in turn, unless its bracket is already fine
+  let search = 1 - search
+  if high[search] - low[search] < resolution
+    let search = 1 - search
+  end
   let sign = 1 - 2 * search
-  let middle = (low[search] + high[search]) / 2
-  alter vheld dc = $&middle
+  if steps[search] = 0
+    let level = nominal[search]
+  else
+    if steps[search] = 1
+      if high[search] = nominal[search]
+        let level = nominal[search] - 0.015625
+      else
+        let level = nominal[search] + 0.015625
+      end
+    else
+      let level = (low[search] + high[search]) / 2
+    end
+  end
+  alter vheld dc = $&level
+  let capture_stop = 100n * period + 59.35n
+  stop when time = $&capture_stop
   resume
 
   * decision of the tested comparator where the phase generator takes it
@@ -61,11 +76,13 @@ while period < periods
   else
     let decision = comp_n[last]
   end
-  resume
 
   * A held value within a fraction of a millivolt of the threshold can still be deciding then. The
   * search takes the decision at the end of the strobe in that case, and fails without one.
   if decision > 0.2 * supply and decision < 0.8 * supply
+    let late_stop = 100n * period + 62n
+    stop when time = $&late_stop
+    resume
     let last = length(time) - 1
     if search = 0
       let decision = comp_p[last]
@@ -87,16 +104,24 @@ while period < periods
     end
   end
 
-  * narrow the bracket and set the residue of this period
+  * narrow the bracket
   if tripped = 1 - search
-    let high[search] = middle
+    let high[search] = level
   else
-    let low[search] = middle
+    let low[search] = level
   end
-  let residue = 2 * middle - sign * tripped
+  let steps[search] = steps[search] + 1
+  if high[0] - low[0] < resolution and high[1] - low[1] < resolution
+    break
+  end
+
+  * residue of this period, then the next held value
+  let residue = 2 * level - sign * tripped
   alter vresidue dc = $&residue
-  resume
   let period = period + 1
+  let held_stop = 100n * period + 15n
+  stop when time = $&held_stop
+  resume
 end
 
 * The search must have seen both decisions, or the comparator never tripped.
@@ -107,6 +132,10 @@ if $failed = 0
   end
   if seen_zero[0] = 0 or seen_zero[1] = 0
     echo "Error: a comparator never went low"
+    set failed = 1
+  end
+  if high[0] - low[0] > resolution or high[1] - low[1] > resolution
+    echo "Error: the search ran out of periods"
     set failed = 1
   end
 end
