@@ -184,7 +184,7 @@ Performance
 -----------
 
 The table gives every row of the specification and the project's own rows at the four sign-off
-corners. Each figure comes from the CI run of ``signoff run signoff/smdac.toml`` (``.ci/run`` on a clean clone of commit 580e0c8, limited to two cores). The
+corners. Each figure comes from the CI run of ``signoff run signoff/smdac.toml`` (``.ci/run`` on a clean clone of commit 9666638, limited to two cores). The
 source column says what was simulated: extracted means the drawn core from its extracted netlist
 with the bootstrapped switches, comparators and phase drivers as schematics, schematic means
 schematic blocks alone, and model means the real-number model with its parameters measured at the
@@ -211,10 +211,10 @@ same corner. Rows held at one corner leave the others empty.
    * - Hold-phase SFDR, -1 dBFS at 9.21875 MHz (dB)
      - at least 64
      - extracted
-     - 81.5
-     - 69.6
-     - 79.9
-     - 82.7
+     - 81.4
+     - 70.9
+     - 81.8
+     - 82.6
    * - Input-referred noise, differential, estimate (uV rms)
      - at most 220
      - extracted
@@ -225,10 +225,10 @@ same corner. Rows held at one corner leave the others empty.
    * - Threshold error, worst of 30 mismatch samples (mV)
      - at most 50
      - schematic
-     - 19.5
-     - 19.5
-     - 19.5
-     - 27.3
+     - 18.6
+     - 18.6
+     - 18.6
+     - 18.6
    * - Phase margin, hold loop (deg)
      - at least 60
      - extracted
@@ -274,7 +274,7 @@ same corner. Rows held at one corner leave the others empty.
    * - Start-up, sample periods after the ramp
      - at most 20
      - extracted
-     - 5
+     - 4
      - 4
      - 5
      - 5
@@ -344,10 +344,10 @@ same corner. Rows held at one corner leave the others empty.
    * - Comparator decision after the strobe, latest and earliest (ns)
      - 0.5 to 1.2
      - schematic
-     - 0.68 to 0.87
-     - 0.87 to 1.15
-     - 0.85 to 1.03
-     - 0.52 to 0.66
+     - 0.73 to 0.87
+     - 0.96 to 1.13
+     - 0.89 to 1.06
+     - 0.57 to 0.66
    * - DAC release after the next stage samples (ns)
      - at least 1
      - extracted
@@ -358,7 +358,7 @@ same corner. Rows held at one corner leave the others empty.
    * - Lowest virtual ground after five periods (V)
      - at least -0.3
      - extracted
-     - -0.082
+     - -0.081
      - -0.077
      - -0.078
      - -0.085
@@ -375,9 +375,9 @@ Worst setup slack, slow and fast Liberty, 5% derate (ns)         at least 0  0.0
 Worst hold slack, same (ns)                                      at least 0  0.138 (routed, extracted RC)
 ================================================================ =========== =========================
 
-The threshold search brackets each threshold to 3.9 mV and reports the bracket's end farther from
-nominal, so the threshold errors are upper bounds. The stretch goals are an SFDR of 70 dB at tt
-(met, 81.5 dB) and a noise of 150 uV (missed at every corner).
+The threshold search runs whole sample periods of the phase table, brackets each threshold to
+3.9 mV or less and reports the bracket's end farther from nominal. The stretch goals are an SFDR of 70 dB at tt
+(met, 81.4 dB) and a noise of 150 uV (missed at every corner).
 
 .. image:: tone_spectrum_tt.png
    :alt: Spectrum of the 64 held samples at tt
@@ -400,7 +400,7 @@ Model
 The model takes these parameters from the model testbench at each corner (same run). The
 capacitors are the drawn unit counts of the array times the capacitance of one unit measured at
 the corner, with a fixed-seed mismatch draw from the kit's coefficient. The wiring capacitance of
-the extracted array is not in the model. The thresholds come from a search that resolves 4.9 mV.
+the extracted array is not in the model. The thresholds come from a search that brackets them to 4.9 mV or less.
 
 ============================================ ========= ========= ========= =========
 Parameter                                    tt        ss_hot    ss_cold   ff_cold
@@ -412,7 +412,7 @@ Unity-gain frequency, hold / residue (MHz)   144/148   113/116   153/158   199/2
 Second pole, hold / residue (MHz)            109/107   95/92     129/124   129/128
 Differential slew rate (V/us)                110       96        97        128
 Output noise, hold / residue (uV rms)        133/138   136/139   108/112   125/132
-Comparator thresholds (mV)                   +-251.5   +-251.5   +-251.5   +-251.5
+Comparator thresholds (mV)                   +-248.0   +-248.0   +252/-248 +-252.0
 ============================================ ========= ========= ========= =========
 
 The model's own settling error is 0.001 to 0.033 mV, so the agreement row mostly measures the

@@ -111,7 +111,7 @@ bounds at 0.5 to 1.2 ns.
 ## Results
 
 Every figure below comes from the CI run `signoff run signoff/smdac.toml` of this design
-(`.ci/run` on a clean clone of commit 580e0c8, limited to two cores), with ngspice 45 and the kit's models. The core is simulated from its extracted netlist,
+(`.ci/run` on a clean clone of commit 9666638, limited to two cores), with ngspice 45 and the kit's models. The core is simulated from its extracted netlist,
 and the bootstrapped switches, comparators and phase drivers from their xschem netlists with
 estimated wire loads. signoff labels such a run "schematic", because part of it is, and this
 table calls it extracted. The model rows come from the real-number model with its parameters
@@ -122,17 +122,17 @@ trtol = 3 (the testbenches' comments give the comparisons that chose them).
 | Figure | Limit | Source | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
 | Held-output settling error after a full-scale step (mV) | at most 1.0 | extracted | 0.17 | 0.17 | 0.15 | 0.16 |
-| Hold-phase SFDR, -1 dBFS at 9.21875 MHz (dB) | at least 64 (70 stretch at tt) | extracted | 81.5 | 69.6 | 79.9 | 82.7 |
+| Hold-phase SFDR, -1 dBFS at 9.21875 MHz (dB) | at least 64 (70 stretch at tt) | extracted | 81.4 | 70.9 | 81.8 | 82.6 |
 | Function errors, tone record | 0 at tt | extracted | 0 |  |  |  |
 | Function errors, level and step sequence (all three codes seen) | 0 | extracted | 0 | **1** | 0 | 0 |
 | Input-referred noise, estimate (uV rms) | at most 220 (150 stretch) | extracted | 183 | 193 | 155 | 168 |
-| Threshold error, worst of 30 mismatch samples (mV) | at most 50 | schematic | 19.5 | 19.5 | 19.5 | 27.3 |
+| Threshold error, worst of 30 mismatch samples (mV) | at most 50 | schematic | 18.6 | 18.6 | 18.6 | 18.6 |
 | Phase margin, hold loop (deg) | at least 60 | extracted | 66.1 | 67.5 | 67.7 | 64.3 |
 | Phase margin, residue loop (deg) | at least 60 | extracted | 69.2 | 69.9 | 70.1 | 68.2 |
 | Phase margin, CMFB loop (deg) | at least 50 | extracted | 63.1 | 64.5 | 65.3 | 61.6 |
 | DC common-mode loop negative (1) | 1 | extracted | 1 | 1 | 1 | 1 |
 | VDDA power at 10 MS/s (mW) | at most 4.5 at tt | extracted | 1.79 |  |  |  |
-| Start-up, sample periods after the ramp | at most 20 | extracted | 5 | 4 | 5 | 5 |
+| Start-up, sample periods after the ramp | at most 20 | extracted | 4 | 4 | 5 | 5 |
 | Model against transistors, held-output settling error (mV) | at most 0.3 | model, extracted | 0.068 | 0.072 | 0.112 | 0.117 |
 | Stage SNDR, ideal 9-bit backend (dB) | at least 56 at ss_hot | model |  | 60.2 |  |  |
 | Logic testbench failures | 0 | RTL with the model | 0 |  |  |  |
@@ -143,12 +143,12 @@ trtol = 3 (the testbenches' comments give the comparisons that chose them).
 | Output common mode after start-up, from the references' mean (mV) | -10 to 10 (own row) | extracted | 1.8 | -3.6 | -2.4 | 6.1 |
 | Input switch on-resistance over 0.4 to 1.4 V (ohm) | at most 40 (own row) | schematic | 25 | 34 | 25 | 15 |
 | Largest bootstrapped-switch device voltage in steady operation (V) | at most 1.95 (own row) | schematic | 1.845 | 1.763 | 1.787 | 1.937 |
-| Comparator decision after the strobe, latest (ns) | at most 1.2 (own row) | schematic | 0.87 | 1.15 | 1.03 | 0.66 |
-| Comparator decision after the strobe, earliest (ns) | at least 0.5 (own row) | schematic | 0.68 | 0.87 | 0.85 | 0.52 |
+| Comparator decision after the strobe, latest (ns) | at most 1.2 (own row) | schematic | 0.87 | 1.13 | 1.06 | 0.66 |
+| Comparator decision after the strobe, earliest (ns) | at least 0.5 (own row) | schematic | 0.73 | 0.96 | 0.89 | 0.57 |
 | Sampling-edge deviation from the grid, step (ps rms) | at most 1 (own row) | extracted | 0.0001 | 0.0002 | 0.0035 | 0.0002 |
-| Sampling-edge deviation from the grid, tone (ps rms) | at most 1 (own row) | extracted | 0.0003 | 0.0011 | 0.0028 | 0.0005 |
+| Sampling-edge deviation from the grid, tone (ps rms) | at most 1 (own row) | extracted | 0.0003 | 0.0011 | 0.0028 | 0.0004 |
 | DAC release after the next stage samples, worst (ns) | at least 1 (own row) | extracted | 3.08 | 3.05 | 3.08 | 3.09 |
-| Lowest virtual ground after five periods (V) | at least -0.3 (own row) | extracted | -0.082 | -0.077 | -0.078 | -0.085 |
+| Lowest virtual ground after five periods (V) | at least -0.3 (own row) | extracted | -0.081 | -0.077 | -0.078 | -0.085 |
 
 Every row of the specification is met at every corner except one. The step testbench counts one
 function error at ss_hot: the first -FS residue after a run of zero inputs lies 2.4 mV from
@@ -156,11 +156,11 @@ function error at ss_hot: the first -FS residue after a run of zero inputs lies 
 in `signoff/pending` with its three attempts, so the run ends `SIGNOFF OPEN`. The noise stretch
 goal of 150 uV is missed at every corner.
 
-The threshold search brackets each threshold to 3.9 mV and reports the bracket's end farther
-from nominal, so its figures are upper bounds. The model's settling error is close to zero at
-every corner, and the agreement figure is mostly the transistors' own 0.07 to 0.12 mV (slow
-tails and the release of ph_s before the final value is read). The phase generator's setup slack
-is that of the comparator loop, from the strobe register through the phase driver and the
+The threshold search runs whole sample periods of the phase table, brackets each threshold to 3.9
+mV or less and reports the bracket's end farther from nominal. The model's settling error is close
+to zero at every corner, and the agreement figure is mostly the transistors' own 0.07 to 0.12 mV
+(slow tails and the release of ph_s before the final value is read). The phase generator's setup
+slack is that of the comparator loop, from the strobe register through the phase driver and the
 comparators back to the capture pair, with the comparators' decision time of at most 1.2 ns from
 the decision testbench.
 
@@ -249,38 +249,40 @@ same -FS residue as at ss_hot, listed in `signoff/pending`.
 
 ## Simulation time
 
-`.ci/run` on a clean clone of commit 580e0c8, with an empty HOME and limited to two cores
-(`taskset -c 0,1`, so signoff ran two jobs at a time), took 76 minutes of wall time and
-148.8 CPU minutes (146.2 user, 2.5 system) by `time`, within the budget of 150. Both
+`.ci/run` on a clean clone of commit 9666638, with an empty HOME and limited to two cores
+(`taskset -c 0,1`, so signoff ran two jobs at a time), took 67 minutes of wall time and
+130.7 CPU minutes (128.4 user, 2.2 system) by `time`, within the budget of 150. Both
 configurations ended `SIGNOFF OPEN`. The CPU minutes of each testbench below were read from the
 process table every 2 s (one ngspice thread a run), so runs shorter than that are missed and
-the shares add up to 140.6.
+the shares add up to 121.8. The same run of commit 580e0c8, before the comparator and its
+threshold testbench changed, took 148.8 CPU minutes, and its tone runs took 15% longer than this
+run's with the same deck, so part of the difference is the machine.
 
 | Testbench | tt | ss_hot | ss_cold | ff_cold | All corners |
 |---|---|---|---|---|---|
-| tone | 9.1 | 8.5 | 8.3 | 16.2 | 42.1 |
-| mismatch, 30 samples | 4.1 | 3.8 | 5.3 | 7.0 | 20.1 |
-| threshold, 30 samples | 4.5 | 4.3 | 4.4 | 6.3 | 19.5 |
-| step | 3.9 | 3.3 | 4.2 | 7.4 | 18.7 |
-| startup | 3.2 | 3.2 | 2.9 | 2.9 | 12.3 |
-| model | 1.2 | 1.0 | 1.1 | 1.9 | 5.1 |
-| stress | 0.8 | 0.8 | 0.7 | 0.7 | 3.0 |
-| noise | 0.5 | 0.5 | 0.6 | 0.9 | 2.4 |
-| loop | 0.4 | 0.4 | 0.4 | 0.6 | 1.7 |
-| decision | 0.3 | 0.3 | 0.3 | 0.3 | 1.1 |
+| tone | 7.8 | 6.8 | 8.6 | 14.5 | 37.7 |
+| step | 3.3 | 3.3 | 4.0 | 6.3 | 16.9 |
+| mismatch, 30 samples | 3.7 | 3.3 | 4.2 | 5.8 | 16.9 |
+| threshold, 30 samples | 3.5 | 2.7 | 3.2 | 3.8 | 13.1 |
+| startup | 2.8 | 2.9 | 3.1 | 3.3 | 12.1 |
+| model | 1.3 | 1.1 | 1.4 | 1.7 | 5.4 |
+| stress | 0.7 | 0.6 | 0.9 | 0.7 | 2.8 |
+| noise | 0.4 | 0.4 | 0.6 | 0.9 | 2.2 |
+| loop | 0.3 | 0.4 | 0.4 | 0.6 | 1.6 |
+| decision | 0.2 | 0.1 | 0.1 | 0.2 | 0.6 |
 | ron | under 0.1 | under 0.1 | under 0.1 | under 0.1 | under 0.1 |
-| flow (no corners) | | | | | 3.2 |
-| logic testbench and reset test (no corners) | | | | | 0.4 |
-| planted faults (five in `signoff/smdac.toml`, one in the core's) | | | | | 7.5 |
-| drawn core: DRC, LVS, extraction and the loop testbench | | | | | 2.0 |
-| builds, pytest and measurement scripts | | | | | 1.4 |
+| flow (no corners) | | | | | 2.6 |
+| logic testbench and reset test (no corners) | | | | | 0.3 |
+| planted faults (five in `signoff/smdac.toml`, one in the core's) | | | | | 7.4 |
+| drawn core: DRC, LVS, extraction and the loop testbench | | | | | 1.6 |
+| builds, pytest and measurement scripts | | | | | 0.6 |
 
 The tone testbench needs 7.5 us of the whole stage. At ff_cold the step and tone runs take about
-twice as long as at the other corners, because the truncation tolerance that saves a third of
-their time elsewhere costs Newton iterations there (single `signoff sim` runs of the tone
-testbench at ff_cold took 14.3 CPU minutes with trtol = 3 and 19.0 with trtol = 12). A run on
-eight cores of the commit before, whose two fault patches did not apply, took 21 minutes of wall
-time and 143 CPU minutes without those two faults and without the drawn-core configuration.
+twice as long as at the other corners. Iteration traces of one step run at ff_cold show why: at
+-40 C the Newton iteration fails to converge at almost every phase-driver edge, and each failure
+spends ngspice's floor of 100 iterations before the step is cut (484 such points, 39% of that
+run's iterations, against none at tt). No deck option that was tried (itl4, gear, xmu, bypass,
+trtol, sparse) removed them without moving the held values by more than 0.1 mV or slowing tt.
 
 `signoff run --release` also plants the crossed-input-plate fault, which reruns the step
 testbench at every corner and adds about 19 CPU minutes.
