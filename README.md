@@ -204,7 +204,9 @@ made by the rules of `make crossed`, four at a time, with the core extracted. Th
 before the step testbench moved from trtol = 3 to 7, the start-up run from 3.5 to 2.5 us and the
 comparator's threshold plates and latch were changed, and were not made again since. The
 threshold row is the exception: it comes from `signoff sim crossed/smdac_crossed.toml threshold`
-at all nine crossings on commit 15df44b, with the present comparator and threshold testbench.
+at all nine crossings on commit 15df44b, with the present comparator and the threshold testbench
+timed by the phase table, before its search started from nominal (a fixed five-step bisection
+to 3.9 mV).
 
 | Figure | Limit | ff_hot_1v71 | sf_cold_1v71 | fs_cold_1v71 | sf_hot_1v89 | fs_hot_1v89 | tt_rc_high | tt_rc_low | ss_hot_rc_low | ff_cold_rc_high |
 |---|---|---|---|---|---|---|---|---|---|---|
