@@ -119,42 +119,43 @@ measured on the same netlists at the same corner. The transient testbenches run 
 reltol = 1e-3, the tone and step testbenches with trtol = 7 and the start-up testbench with
 trtol = 3 (the testbenches' comments give the comparisons that chose them).
 
-| Figure | Limit | Source | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|---|
-| Held-output settling error after a full-scale step (mV) | at most 1.0 | extracted | 0.17 | 0.17 | 0.15 | 0.16 |
-| Hold-phase SFDR, -1 dBFS at 9.21875 MHz (dB) | at least 64 (70 stretch at tt) | extracted | 81.4 | 70.9 | 81.8 | 82.6 |
-| Function errors, tone record | 0 at tt | extracted | 0 |  |  |  |
-| Function errors, level and step sequence (all three codes seen) | 0 | extracted | 0 | **1** | 0 | 0 |
-| Input-referred noise, estimate (uV rms) | at most 220 (150 stretch) | extracted | 183 | 193 | 155 | 168 |
-| Threshold error, worst of 30 mismatch samples (mV) | at most 50 | schematic | 18.6 | 18.6 | 18.6 | 18.6 |
-| Phase margin, hold loop (deg) | at least 60 | extracted | 66.1 | 67.5 | 67.7 | 64.3 |
-| Phase margin, residue loop (deg) | at least 60 | extracted | 69.2 | 69.9 | 70.1 | 68.2 |
-| Phase margin, CMFB loop (deg) | at least 50 | extracted | 63.1 | 64.5 | 65.3 | 61.6 |
-| DC common-mode loop negative (1) | 1 | extracted | 1 | 1 | 1 | 1 |
-| VDDA power at 10 MS/s (mW) | at most 4.5 at tt | extracted | 1.79 |  |  |  |
-| Start-up, sample periods after the ramp | at most 20 | extracted | 4 | 4 | 5 | 5 |
-| Model against transistors, held-output settling error (mV) | at most 0.3 | model, extracted | 0.068 | 0.072 | 0.112 | 0.117 |
-| Stage SNDR, ideal 9-bit backend (dB) | at least 56 at ss_hot | model |  | 60.2 |  |  |
-| Logic testbench failures | 0 | RTL with the model | 0 |  |  |  |
-| Outputs unknown after reset (Icarus) | 0 | RTL | 0 |  |  |  |
-| Routing violations of the phase generator | 0 | routed | 0 |  |  |  |
-| Worst setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | routed, extracted RC | 0.019 |  |  |  |
-| Worst hold slack, same (ns) | at least 0 | routed, extracted RC | 0.138 |  |  |  |
-| Output common mode after start-up, from the references' mean (mV) | -10 to 10 (own row) | extracted | 1.8 | -3.6 | -2.4 | 6.1 |
-| Input switch on-resistance over 0.4 to 1.4 V (ohm) | at most 40 (own row) | schematic | 25 | 34 | 25 | 15 |
-| Largest bootstrapped-switch device voltage in steady operation (V) | at most 1.95 (own row) | schematic | 1.845 | 1.763 | 1.787 | 1.937 |
-| Comparator decision after the strobe, latest (ns) | at most 1.2 (own row) | schematic | 0.87 | 1.13 | 1.06 | 0.66 |
-| Comparator decision after the strobe, earliest (ns) | at least 0.5 (own row) | schematic | 0.73 | 0.96 | 0.89 | 0.57 |
-| Sampling-edge deviation from the grid, step (ps rms) | at most 1 (own row) | extracted | 0.0001 | 0.0002 | 0.0035 | 0.0002 |
-| Sampling-edge deviation from the grid, tone (ps rms) | at most 1 (own row) | extracted | 0.0003 | 0.0011 | 0.0028 | 0.0004 |
-| DAC release after the next stage samples, worst (ns) | at least 1 (own row) | extracted | 3.08 | 3.05 | 3.08 | 3.09 |
-| Lowest virtual ground after five periods (V) | at least -0.3 (own row) | extracted | -0.081 | -0.077 | -0.078 | -0.085 |
+| Figure | Limit | Source | tt | ss_hot | ss_cold | ff_cold | Margin at the worst corner |
+|---|---|---|---|---|---|---|---|
+| Held-output settling error after a full-scale step (mV) | at most 1.0 | extracted | 0.17 | 0.17 | 0.15 | 0.16 | 0.83 mV (83%), ss_hot |
+| Hold-phase SFDR, -1 dBFS at 9.21875 MHz (dB) | at least 64 (70 stretch at tt) | extracted | 81.4 | 70.9 | 81.8 | 82.6 | 6.9 dB, ss_hot |
+| Function errors, tone record | 0 at tt | extracted | 0 |  |  |  | met, a count |
+| Function errors, level and step sequence (all three codes seen) | 0 | extracted | 0 | **1** | 0 | 0 | **missed by 1**, ss_hot |
+| Input-referred noise, estimate (uV rms) | at most 220 (150 stretch) | extracted | 183 | 193 | 155 | 168 | 27 uV (12%), ss_hot |
+| Threshold error, worst of 30 mismatch samples (mV) | at most 50 | schematic | 18.6 | 18.6 | 18.6 | 18.6 | 31.4 mV (63%), every corner |
+| Phase margin, hold loop (deg) | at least 60 | extracted | 66.1 | 67.5 | 67.7 | 64.3 | 4.3 deg (7%), ff_cold |
+| Phase margin, residue loop (deg) | at least 60 | extracted | 69.2 | 69.9 | 70.1 | 68.2 | 8.2 deg (14%), ff_cold |
+| Phase margin, CMFB loop (deg) | at least 50 | extracted | 63.1 | 64.5 | 65.3 | 61.6 | 11.6 deg (23%), ff_cold |
+| DC common-mode loop negative (1) | 1 | extracted | 1 | 1 | 1 | 1 | met, a flag |
+| VDDA power at 10 MS/s (mW) | at most 4.5 at tt | extracted | 1.79 |  |  |  | 2.71 mW (60%), tt |
+| Start-up, sample periods after the ramp | at most 20 | extracted | 4 | 4 | 5 | 5 | 15 periods (75%), ss_cold and ff_cold |
+| Model against transistors, held-output settling error (mV) | at most 0.3 | model, extracted | 0.068 | 0.072 | 0.112 | 0.117 | 0.183 mV (61%), ff_cold |
+| Stage SNDR, ideal 9-bit backend (dB) | at least 56 at ss_hot | model |  | 60.2 |  |  | 4.2 dB, ss_hot |
+| Logic testbench failures | 0 | RTL with the model | 0 |  |  |  | met, a count |
+| Outputs unknown after reset (Icarus) | 0 | RTL | 0 |  |  |  | met, a count |
+| Routing violations of the phase generator | 0 | routed | 0 |  |  |  | met, a count |
+| Worst setup slack, slow and fast Liberty, 5% derate (ns) | at least 0 | routed, extracted RC | 0.019 |  |  |  | 0.019 ns |
+| Worst hold slack, same (ns) | at least 0 | routed, extracted RC | 0.138 |  |  |  | 0.138 ns |
+| Output common mode after start-up, from the references' mean (mV) | -10 to 10 (own row) | extracted | 1.8 | -3.6 | -2.4 | 6.1 | 3.9 mV (39%), ff_cold |
+| Input switch on-resistance over 0.4 to 1.4 V (ohm) | at most 40 (own row) | schematic | 25 | 34 | 25 | 15 | 6.2 ohm (15%), ss_hot |
+| Largest bootstrapped-switch device voltage in steady operation (V) | at most 1.95 (own row) | schematic | 1.845 | 1.763 | 1.787 | 1.937 | 0.013 V (0.7%), ff_cold |
+| Comparator decision after the strobe, latest (ns) | at most 1.2 (own row) | schematic | 0.87 | 1.13 | 1.06 | 0.66 | 0.069 ns (6%), ss_hot |
+| Comparator decision after the strobe, earliest (ns) | at least 0.5 (own row) | schematic | 0.73 | 0.96 | 0.89 | 0.57 | 0.071 ns (14%), ff_cold |
+| Sampling-edge deviation from the grid, step (ps rms) | at most 1 (own row) | extracted | 0.0001 | 0.0002 | 0.0035 | 0.0002 | 0.997 ps (99.7%), ss_cold |
+| Sampling-edge deviation from the grid, tone (ps rms) | at most 1 (own row) | extracted | 0.0003 | 0.0011 | 0.0028 | 0.0004 | 0.997 ps (99.7%), ss_cold |
+| DAC release after the next stage samples, worst (ns) | at least 1 (own row) | extracted | 3.08 | 3.05 | 3.08 | 3.09 | 2.05 ns (205%), ss_hot |
+| Lowest virtual ground after five periods (V) | at least -0.3 (own row) | extracted | -0.081 | -0.077 | -0.078 | -0.085 | 0.215 V (72%), ff_cold |
 
-Every row of the specification is met at every corner except one. The step testbench counts one
-function error at ss_hot: the first -FS residue after a run of zero inputs lies 2.4 mV from
-2 v_held - D Vref, against 2 mV, with the outputs at the ends of their swing. That row is listed
-in `signoff/pending` with its three attempts, so the run ends `SIGNOFF OPEN`. The noise stretch
-goal of 150 uV is missed at every corner.
+The margin is the distance from the worst corner's figure to the limit, with its share of the limit
+for rows whose limit is not zero. Every row of the specification is met at every corner except one.
+The step testbench counts one function error at ss_hot: the first -FS residue after a run of zero
+inputs lies 2.4 mV from 2 v_held - D Vref, against 2 mV, with the outputs at the ends of their
+swing. That row is listed in `signoff/pending` with its three attempts, so the run ends `SIGNOFF
+OPEN`. The noise stretch goal of 150 uV is missed at every corner.
 
 The threshold search runs whole sample periods of the phase table, brackets each threshold to 3.9
 mV or less and reports the bracket's end farther from nominal. The model's settling error is close
@@ -186,12 +187,12 @@ state's charge per output volt, and drives of the a and b plates give Cs and Cfs
 Charge injection is not included. Each row is judged over 30 fixed-seed samples at every corner,
 on the extracted core.
 
-| Figure, 30 samples (range) | Own limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| Held offset (mV) | -10 to 10 | -4.72 to 4.66 | -4.82 to 4.43 | -4.43 to 4.45 | -4.59 to 4.91 |
-| Hold gain error (%) | -1 to 1 | -0.123 to -0.0713 | -0.134 to -0.0836 | -0.105 to -0.0532 | -0.125 to -0.0726 |
-| Residue gain error against 2 (%) | -0.19 to 0.19 | -0.103 to -0.0649 | -0.114 to -0.0785 | -0.0841 to -0.0466 | -0.104 to -0.0653 |
-| Output common-mode offset (mV) | -20 to 20 | -16 to 13.9 | -17.8 to 12 | -19.3 to 9.73 | -12.6 to 17.6 |
+| Figure, 30 samples (range) | Own limit | tt | ss_hot | ss_cold | ff_cold | Margin at the worst corner |
+|---|---|---|---|---|---|---|
+| Held offset (mV) | -10 to 10 | -4.72 to 4.66 | -4.82 to 4.43 | -4.43 to 4.45 | -4.59 to 4.91 | 5.09 mV (51%), ff_cold |
+| Hold gain error (%) | -1 to 1 | -0.123 to -0.0713 | -0.134 to -0.0836 | -0.105 to -0.0532 | -0.125 to -0.0726 | 0.866% (87%), ss_hot |
+| Residue gain error against 2 (%) | -0.19 to 0.19 | -0.103 to -0.0649 | -0.114 to -0.0785 | -0.0841 to -0.0466 | -0.104 to -0.0653 | 0.076% (40%), ss_hot |
+| Output common-mode offset (mV) | -20 to 20 | -16 to 13.9 | -17.8 to 12 | -19.3 to 9.73 | -12.6 to 17.6 | 0.72 mV (4%), ss_cold |
 
 ## Crossed corners
 
